@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# waves.tcl   synthetic ngspice raw files with known answers
+# ----------------------------------------------------------------------------
+
+namespace eval waves {}
+
+# Writes an ASCII raw file. Vectors: list of {name type values}; the first
+# must be time.
+proc waves::write_raw {path vectors} {
+    set points [llength [lindex $vectors 0 2]]
+    set handle [open $path w]
+    puts $handle "Title: * synthetic test waveform"
+    puts $handle "Date: none"
+    puts $handle "Plotname: Transient Analysis"
+    puts $handle "Flags: real"
+    puts $handle "No. Variables: [llength $vectors]"
+    puts $handle "No. Points: $points"
+    puts $handle "Variables:"
+    set index 0
+    foreach vector $vectors {
+        lassign $vector name type
+        puts $handle "\t$index\t$name\t$type"
+        incr index
+    }
+    puts $handle "Values:"
+    for {set p 0} {$p < $points} {incr p} {
+        set first 1
+        foreach vector $vectors {
+            set value [lindex $vector 2 $p]
+            if {$first} {
+                puts $handle " $p\t$value"
+                set first 0
+            } else {
+                puts $handle "\t$value"
+            }
+        }
+    }
+    close $handle
+}
+
+# A triangle of the given charge (area) from start to start + width.
+proc waves::triangle {time start width charge} {
+    set middle [expr {$start + $width / 2.0}]
+    set peak [expr {2.0 * $charge / $width}]
+    if {$time <= $start || $time >= $start + $width} {
+        return 0.0
+    }
+    return [expr {$peak * (1.0 - abs($time - $middle) / ($width / 2.0))}]
+}
+
+# Pump test waveform.
+#   running    list of 0/1 per period (CKG pulses where 1)
+#   order      forward_first or backward_first
+#   backward   dict switch path -> backward charge per running cycle
+#   idle       backward charge of every switch in idle periods
+#   signs      dict switch path -> +1 or -1 (drain current per forward current)
+proc waves::pump {path running order backward idle signs {negate 0}} {
+    set period 25e-9
+    set step 0.25e-9
+    set forward 10e-12
+    set points [expr {int([llength $running] * $period / $step) + 1}]
+    set times {}
+    set clock {}
+    set gated {}
+    for {set p 0} {$p < $points} {incr p} {
+        set time [expr {$p * $step}]
+        set cycle [expr {int($time / $period + 1e-9)}]
+        set phase [expr {$time - $cycle * $period}]
+        set level [expr {$phase < 12.5e-9 ? 1.8 : 0.0}]
+        lappend times $time
+        lappend clock $level
+        lappend gated [expr {[lindex $running $cycle] == 1 ? $level : 0.0}]
+    }
+    set vectors [list [list time time $times] [list v(ckg) voltage $gated] [list v(clk) voltage $clock]]
+    dict for {switch sign} $signs {
+        set values {}
+        foreach time $times {
+            set cycle [expr {int($time / $period + 1e-9)}]
+            set start [expr {$cycle * $period}]
+            set current 0.0
+            if {[lindex $running $cycle] == 1} {
+                set extra [expr {[dict exists $backward $switch] ? [dict get $backward $switch] : 0.0}]
+                if {$order eq "forward_first"} {
+                    set current [expr {[triangle $time [expr {$start + 2e-9}] 5e-9 $forward] - [triangle $time [expr {$start + 15e-9}] 1e-9 $extra]}]
+                } else {
+                    set current [expr {[triangle $time [expr {$start + 10e-9}] 5e-9 $forward] - [triangle $time [expr {$start + 1e-9}] 1e-9 $extra]}]
+                }
+            } elseif {$cycle < [llength $running]} {
+                set current [expr {-[triangle $time [expr {$start + 5e-9}] 5e-9 $idle]}]
+            }
+            lappend values [expr {($negate ? -1 : 1) * $sign * $current}]
+        }
+        lappend vectors [list "i(@m.$switch.msky130_fd_pr__nfet_g5v0d10v5\[id\])" current $values]
+    }
+    write_raw $path $vectors
+}
+
+# Main switches of toy_pump.cir with the sign of their drain current.
+proc waves::toy_signs {} {
+    set signs [dict create]
+    foreach stage {xs1 xs2 xs3} {
+        foreach device {xm1 xm2 xm4 xm5} {
+            dict set signs $stage.$device 1
+        }
+    }
+    dict set signs xs2.xm2 -1
+    dict set signs xs2.xm5 -1
+    return $signs
+}
+
+# Well test waveform: dict net -> list of values on a 1 ns grid.
+proc waves::wells {path nets} {
+    set points [llength [lindex [dict values $nets] 0]]
+    set times {}
+    for {set p 0} {$p < $points} {incr p} {
+        lappend times [expr {$p * 1e-9}]
+    }
+    set vectors [list [list time time $times]]
+    dict for {net values} $nets {
+        lappend vectors [list v($net) voltage $values]
+    }
+    write_raw $path $vectors
+}

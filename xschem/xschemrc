@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------------
+# xschemrc   project symbol path on top of the PDK setup
+# ----------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -31,8 +31,8 @@ Xdrive_aa3 AA_H AA3 VDDH GND aux_driver
 Xdrive_ab3 AB_H AB3 VDDH GND aux_driver
 
 * Plate detectors
-* Only stage 1 is sensed. Its plates carry the hardest load (the node is held
-* at GND by a wide switch), so stages 2 and 3 finish each edge no later.
+* Only stage 1 is sensed. Stages 2 and 3 are driven from the same shifter
+* outputs through identical drivers and follow within a few picoseconds.
 Xdetect_pa PA1 DPA VDDH VDDL GND plate_detect
 Xdetect_pb PB1 DPB VDDH VDDL GND plate_detect
 Xdetect_aa AA1 DAA VDDH VDDL GND plate_detect

@@ -31,86 +31,78 @@ XCR  VNEG GND sky130_fd_pr__cap_mim_m3_1 W=30   L=30   MF=220 m=220
 * Wells of every stage
 * ----------------------------------------------------------------------------
 
-* Each NMOS sits in its own p-well and deep n-well, both tied from here through
-* the stage ports so that the model stays when the stage is extracted. Outlines
-* are estimates until the stages are drawn. The vertical NPN has a 1 um2 emitter,
-* so its multiplier is the n+ area of the terminal in um2.
+* Each NMOS sits in its own p-well and deep n-well, tied from here through the
+* stage ports so that the model stays when the stage is extracted. Outlines are
+* estimates until the stages are drawn. The vertical NPN has a 1 um2 emitter, so
+* its multiplier is the n+ area of the terminal (ad or as of the stage) in um2.
+*
+* The p-well to deep n-well junction is carried by the base-collector diode of
+* these NPNs, not by pw2dn. The kit's pw2dn has a series resistance of about
+* 1e-12 Ohm, and with its anode on a floating p-well away from 0 V ngspice-45
+* stops at the first time step. Note that the NPN's cjc, scaled by emitter area,
+* gives each main p-well about 0.9 pF to VDDH where its outline gives 0.3 pF.
+*
+* ngspice-45 also loses the anode current of a diode that has both a series
+* resistance and a perimeter, so the perimeter of each ps2dn is folded into its
+* area at the kit's sidewall-to-area capacitance ratio (10.5 um) and perim is 0.
 
 * stage 1
-XW1MN2 S1_BO1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS1MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS1MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ1MN2D VDDH S1_BO1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ1MN2S VDDH S1_BO1  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW1MN1 S1_BO2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS1MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS1MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ1MN1D VDDH S1_BO2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ1MN1S VDDH S1_BO2  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW1MN5 S1_BI1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS1MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS1MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ1MN5D VDDH S1_BI1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ1MN5S VDDH S1_BI1  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW1MN4 S1_BI2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS1MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS1MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ1MN4D VDDH S1_BI2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ1MN4S VDDH S1_BI2  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW1MN3 S1_BC1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XW1MN6 S1_BC2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
 
 * stage 2
-XW2MN2 S2_BO1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS2MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS2MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ2MN2D VDDH S2_BO1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ2MN2S VDDH S2_BO1  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW2MN1 S2_BO2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS2MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS2MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ2MN1D VDDH S2_BO2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ2MN1S VDDH S2_BO2  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW2MN5 S2_BI1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS2MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS2MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ2MN5D VDDH S2_BI1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ2MN5S VDDH S2_BI1  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW2MN4 S2_BI2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS2MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS2MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ2MN4D VDDH S2_BI2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ2MN4S VDDH S2_BI2  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW2MN3 S2_BC1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XW2MN6 S2_BC2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
 
 * stage 3
-XW3MN2 S3_BO1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS3MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS3MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ3MN2D VDDH S3_BO1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ3MN2S VDDH S3_BO1  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW3MN1 S3_BO2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS3MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS3MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ3MN1D VDDH S3_BO2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ3MN1S VDDH S3_BO2  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW3MN5 S3_BI1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS3MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS3MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ3MN5D VDDH S3_BI1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ3MN5S VDDH S3_BI1  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW3MN4 S3_BI2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=108
-XS3MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1010 perim=132
+XS3MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ3MN4D VDDH S3_BI2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ3MN4S VDDH S3_BI2  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XW3MN3 S3_BC1  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XW3MN6 S3_BC2  VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=80
-XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=576 perim=104
+XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
 XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
 XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
 

@@ -42,7 +42,7 @@ proc fails {result} {
 
 set toy      [file join $cases toy_pump.cir]
 set running  {1 1 1 0 0 1 1 0}
-set signs    [waves::toy_signs]
+set switches [waves::toy_switches]
 
 # ----------------------------------------------------------------------------
 # Backward charge
@@ -50,43 +50,49 @@ set signs    [waves::toy_signs]
 
 test backward-known {2.5 % on one switch, all others clean} -body {
     set raw [file join $scratch known.raw]
-    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $signs
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches
     figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
 test backward-edge-order {backward charge ahead of the forward pulse} -body {
     set raw [file join $scratch order.raw]
-    waves::pump $raw $running backward_first {xs2.xm5 0.25e-12} 0 $signs
+    waves::pump $raw $running backward_first {xs2.xm5 0.25e-12} 0 $switches
     figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
 test backward-sign-reversed {every current reversed reads as backward} -body {
     set raw [file join $scratch reversed.raw]
-    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $signs 1
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches 1
     expr {[figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct] > 1000}
 } -result 1
 
+test backward-current-negative {a drain current written with the other sign} -body {
+    set raw [file join $scratch negative.raw]
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches 0 -1
+    figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
+} -result 2.5000
+
 test backward-idle {backward charge in skipped periods is not counted} -body {
     set raw [file join $scratch idle.raw]
-    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 1e-12 $signs
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 1e-12 $switches
     figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
 test backward-worst-first {worst switch listed first} -body {
     set raw [file join $scratch first.raw]
-    waves::pump $raw $running forward_first {xs1.xm2 0.25e-12 xs3.xm4 0.15e-12} 0 $signs
+    waves::pump $raw $running forward_first {xs1.xm2 0.25e-12 xs3.xm4 0.15e-12} 0 $switches
     figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
 test backward-worst-last {worst switch listed last} -body {
     set raw [file join $scratch last.raw]
-    waves::pump $raw $running forward_first {xs1.xm2 0.15e-12 xs3.xm4 0.25e-12} 0 $signs
+    waves::pump $raw $running forward_first {xs1.xm2 0.15e-12 xs3.xm4 0.25e-12} 0 $switches
     figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
 test backward-first-cycles {only the first cycles} -body {
     set raw [file join $scratch firstcycles.raw]
-    waves::pump $raw {1 1 0 1 1 1} forward_first {} 0 $signs
+    waves::pump $raw {1 1 0 1 1 1} forward_first {} 0 $switches
     figure [tool backward $toy $raw v(ckg) v(clk) -first 2] backward_pct
 } -result 0.0000
 
@@ -96,13 +102,13 @@ test backward-missing-raw {a missing waveform fails} -body {
 
 test backward-missing-vector {a switch current that was not saved fails} -body {
     set raw [file join $scratch short.raw]
-    waves::pump $raw $running forward_first {} 0 [dict remove $signs xs3.xm1]
+    waves::pump $raw $running forward_first {} 0 [lsearch -all -inline -not $switches xs3.xm1]
     fails [tool backward $toy $raw v(ckg) v(clk)]
 } -result 1
 
 test backward-garbled {a garbled waveform fails} -body {
     set raw [file join $scratch garbled.raw]
-    waves::pump $raw $running forward_first {} 0 $signs
+    waves::pump $raw $running forward_first {} 0 $switches
     set handle [open $raw]
     set text [read $handle]
     close $handle
@@ -114,7 +120,7 @@ test backward-garbled {a garbled waveform fails} -body {
 
 test backward-cut-off {a waveform cut short fails} -body {
     set raw [file join $scratch cut.raw]
-    waves::pump $raw $running forward_first {} 0 $signs
+    waves::pump $raw $running forward_first {} 0 $switches
     set handle [open $raw]
     set text [read $handle]
     close $handle
@@ -166,6 +172,12 @@ test stress-forward {a body above its source and a well above its deep n-well re
     set result [tool stress [file join $cases toy_wells.cir] $raw]
     list [figure $result junction_forward_v] [figure $result dnw_forward_v]
 } -result {0.3000 1.3000}
+
+test stress-npn-wells {wells known from vertical NPNs instead of pw2dn diodes} -body {
+    set raw [file join $scratch healthy.raw]
+    set result [tool stress [file join $cases toy_wells_npn.cir] $raw]
+    list [figure $result stress_v] [figure $result junction_forward_v] [figure $result dnw_forward_v]
+} -result {4.0000 -0.2000 -3.3000}
 
 test stress-missing-net {a terminal with no waveform fails} -body {
     set raw [file join $scratch partial.raw]

@@ -10,7 +10,9 @@
 #   -switches N      number of main switches expected (12)
 #
 # A cycle starts where CKG rises and lasts one CLK period. Only such cycles
-# count, because an idle period passes almost no forward charge.
+# count, because an idle period passes almost no forward charge. The
+# waveform must hold each main switch's drain current and the voltages of
+# its drain and source.
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
@@ -37,9 +39,12 @@ proc main {deck raw ckg clk options} {
 
     set header [pumpmeas::raw_header $raw]
     set wanted [list [pumpmeas::normalise_vector $ckg voltage] [pumpmeas::normalise_vector $clk voltage]]
+    # ngspice reports the drain current of a kit MOS as a magnitude when
+    # the device runs reversed, so its direction comes from the terminals.
     foreach switch $switches {
-        lassign $switch path model
-        lappend wanted [pumpmeas::mos_current $path $model]
+        lassign $switch path model node chain role drain
+        set source [expr {$drain eq $node ? $chain : $node}]
+        lappend wanted [pumpmeas::mos_current $path $model] $drain $source
     }
     set columns [pumpmeas::raw_columns $header $wanted]
 
@@ -52,8 +57,9 @@ proc main {deck raw ckg clk options} {
         lappend gated [lindex $row 1]
         lappend clock [lindex $row 2]
         set k 0
-        foreach value [lrange $row 3 end] {
-            lset currents $k end+1 $value
+        foreach {magnitude drain source} [lrange $row 3 end] {
+            set direction [expr {$drain > $source ? 1.0 : ($drain < $source ? -1.0 : 0.0)}]
+            lset currents $k end+1 [expr {$direction * abs($magnitude)}]
             incr k
         }
     }

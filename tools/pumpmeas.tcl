@@ -285,6 +285,11 @@ proc pumpmeas::main_switches {devices {large 5e-12}} {
         lassign $candidate path model node chain
         dict lappend links $node $chain
     }
+    dict for {node chains} $links {
+        if {[llength [lsort -unique $chains]] != 2} {
+            dict unset links $node
+        }
+    }
     set depth [dict create 0 0 gnd 0]
     for {set round 0} {$round < [llength $pumping] + 2} {incr round} {
         dict for {node chains} $links {
@@ -306,13 +311,15 @@ proc pumpmeas::main_switches {devices {large 5e-12}} {
         }
     }
 
+    # A plate net also couples through a large MIM, but its driver reaches
+    # ground alone, never two chain nodes, so it drops out here.
     set result {}
     foreach candidate $candidates {
         lassign $candidate path model node chain drain
-        set chains [lsort -unique [dict get $links $node]]
-        if {[llength $chains] != 2} {
-            fail "topology: pumping node $node reaches [llength $chains] chain nodes, not 2"
+        if {![dict exists $links $node]} {
+            continue
         }
+        set chains [lsort -unique [dict get $links $node]]
         foreach other $chains {
             if {![dict exists $depth $other]} {
                 fail "topology: chain node $other is not reached from ground"

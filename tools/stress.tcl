@@ -24,6 +24,8 @@ proc main {deck raw prefix} {
     # Wells from the well diodes
     set wells {}
     set isolated [dict create]
+    # A p-well sits in a deep n-well where a pw2dn diode or the base of a
+    # vertical NPN (collector on the deep n-well) is on it.
     foreach device $devices {
         lassign $device kind path model nets
         if {$kind in {pw2dn ps2dn}} {
@@ -32,10 +34,14 @@ proc main {deck raw prefix} {
             if {$kind eq "pw2dn"} {
                 dict set isolated $anode 1
             }
+        } elseif {$kind eq "bjt" && [string match *npn* $model]} {
+            lassign $nets collector base
+            lappend wells [list $path $base $collector]
+            dict set isolated $base 1
         }
     }
     if {[llength $wells] == 0} {
-        pumpmeas::fail "netlist $deck holds no deep n-well diode (pw2dn or ps2dn)"
+        pumpmeas::fail "netlist $deck holds no deep n-well junction (pw2dn, ps2dn or vertical NPN)"
     }
 
     # Pairs to evaluate: each once, as {kind high low owner}

@@ -48,31 +48,55 @@ proc waves::triangle {time start width charge} {
     return [expr {$peak * (1.0 - abs($time - $middle) / ($width / 2.0))}]
 }
 
-# Pump test waveform.
+# Pump test waveform. Each drain current is written as ngspice writes it
+# for a kit MOS, a magnitude, and its direction is set by the node voltages:
+# a ladder that rises from the pump input to VNEG while forward charge
+# flows, and falls while backward charge flows.
 #   running    list of 0/1 per period (CKG pulses where 1)
 #   order      forward_first or backward_first
 #   backward   dict switch path -> backward charge per running cycle
 #   idle       backward charge of every switch in idle periods
-#   signs      dict switch path -> +1 or -1 (drain current per forward current)
-proc waves::pump {path running order backward idle signs {negate 0}} {
+#   switches   list of the main switch paths
+#   negate     1 turns every direction round
+#   current_sign  -1 writes the magnitudes negative
+proc waves::pump {path running order backward idle switches {negate 0} {current_sign 1}} {
     set period 25e-9
     set step 0.25e-9
     set forward 10e-12
+    set ranks {0 0 s1n1 1 s1n2 1 x1 2 s2n1 3 s2n2 3 x2 4 s3n1 5 s3n2 5 vneg 6}
     set points [expr {int([llength $running] * $period / $step) + 1}]
     set times {}
     set clock {}
     set gated {}
+    set polarity {}
     for {set p 0} {$p < $points} {incr p} {
         set time [expr {$p * $step}]
         set cycle [expr {int($time / $period + 1e-9)}]
         set phase [expr {$time - $cycle * $period}]
         set level [expr {$phase < 12.5e-9 ? 1.8 : 0.0}]
+        set running_now [expr {[lindex $running $cycle] == 1}]
+        if {$order eq "forward_first"} {
+            set ahead [expr {$phase < 10e-9}]
+        } else {
+            set ahead [expr {$phase >= 5e-9}]
+        }
+        set sign [expr {$running_now && $ahead ? 1.0 : -1.0}]
         lappend times $time
         lappend clock $level
-        lappend gated [expr {[lindex $running $cycle] == 1 ? $level : 0.0}]
+        lappend gated [expr {$running_now ? $level : 0.0}]
+        lappend polarity [expr {$negate ? -$sign : $sign}]
     }
     set vectors [list [list time time $times] [list v(ckg) voltage $gated] [list v(clk) voltage $clock]]
-    dict for {switch sign} $signs {
+    dict for {net rank} $ranks {
+        if {$net ne "0"} {
+            set values {}
+            foreach sign $polarity {
+                lappend values [expr {0.1 * $rank * $sign}]
+            }
+            lappend vectors [list v($net) voltage $values]
+        }
+    }
+    foreach switch $switches {
         set values {}
         foreach time $times {
             set cycle [expr {int($time / $period + 1e-9)}]
@@ -81,31 +105,29 @@ proc waves::pump {path running order backward idle signs {negate 0}} {
             if {[lindex $running $cycle] == 1} {
                 set extra [expr {[dict exists $backward $switch] ? [dict get $backward $switch] : 0.0}]
                 if {$order eq "forward_first"} {
-                    set current [expr {[triangle $time [expr {$start + 2e-9}] 5e-9 $forward] - [triangle $time [expr {$start + 15e-9}] 1e-9 $extra]}]
+                    set current [expr {[triangle $time [expr {$start + 2e-9}] 5e-9 $forward] + [triangle $time [expr {$start + 15e-9}] 1e-9 $extra]}]
                 } else {
-                    set current [expr {[triangle $time [expr {$start + 10e-9}] 5e-9 $forward] - [triangle $time [expr {$start + 1e-9}] 1e-9 $extra]}]
+                    set current [expr {[triangle $time [expr {$start + 10e-9}] 5e-9 $forward] + [triangle $time [expr {$start + 1e-9}] 1e-9 $extra]}]
                 }
             } elseif {$cycle < [llength $running]} {
-                set current [expr {-[triangle $time [expr {$start + 5e-9}] 5e-9 $idle]}]
+                set current [triangle $time [expr {$start + 15e-9}] 5e-9 $idle]
             }
-            lappend values [expr {($negate ? -1 : 1) * $sign * $current}]
+            lappend values [expr {$current_sign * $current}]
         }
         lappend vectors [list "i(@m.$switch.msky130_fd_pr__nfet_g5v0d10v5\[id\])" current $values]
     }
     write_raw $path $vectors
 }
 
-# Main switches of toy_pump.cir with the sign of their drain current.
-proc waves::toy_signs {} {
-    set signs [dict create]
+# Main switches of toy_pump.cir.
+proc waves::toy_switches {} {
+    set switches {}
     foreach stage {xs1 xs2 xs3} {
         foreach device {xm1 xm2 xm4 xm5} {
-            dict set signs $stage.$device 1
+            lappend switches $stage.$device
         }
     }
-    dict set signs xs2.xm2 -1
-    dict set signs xs2.xm5 -1
-    return $signs
+    return $switches
 }
 
 # Well test waveform: dict net -> list of values on a 1 ns grid.

@@ -1,0 +1,33 @@
+* drawdownpump supply current at no load
+* ----------------------------------------------------------------------------
+* noload.sp   one firing and the quiet time after it
+* ----------------------------------------------------------------------------
+
+.include harness.spice
+.save i(vvddh) i(vvddl) v(vneg) v(en)
+
+* Just above the target, so that the loop fires once early in the run
+.ic v(vneg)=-5.97 v(xdut.xcore.x1)=-1.99 v(xdut.xcore.x2)=-3.98
+
+.control
+set num_threads=1
+tran 50p 1.2u
+
+* Firing from enable to 0.4 us, quiet time after it
+let supply = -i(vvddh) - i(vvddl)
+meas tran charge_firing integ supply from=10n to=0.4u
+meas tran current_quiet avg supply from=0.5u to=1.2u
+meas tran vneg_before avg v(vneg) from=5n to=15n
+meas tran vneg_after avg v(vneg) from=0.4u to=0.5u
+meas tran vneg_end avg v(vneg) from=1.1u to=1.2u
+
+* PFM period from the droop of the same run
+let droop_rate = (vneg_end - vneg_after) / 0.7u
+let step = vneg_before - vneg_after
+let period = step / droop_rate
+let extra = charge_firing - current_quiet * 0.39u
+let idle_ua = 1e6 * (current_quiet + extra / period)
+let period_us = period * 1e6
+echo "pfm_period_us = $&period_us"
+echo "idle_ua = $&idle_ua"
+.endc

@@ -1,0 +1,157 @@
+=================================
+drawdownpump design review record
+=================================
+
+1. Scope
+========
+
+The plan was reviewed before design by reviewers who took no part in it.
+They worked concrete cases through the plan and reported faults they could
+show. A second reading of the plan and the specification added three more
+cases (S1 to S3). The table below keeps each case, its severity, the fix in
+the design and the run or test that covers it. Results name their bench,
+corner and netlist kind; every figure here comes from the schematic.
+
+2. Findings of the first review
+===============================
+
+The cases of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - A plate edge moves its node about 0.935 VDDH while a stage holds
+       2.0 V, so the node passes its far terminal by 0.8 to 1.4 V and the
+       n+/p-well junction (emitter of the kit's npn_05v5) takes the charge
+       from VDDH.
+     - blocks the design
+     - Body switching of every NMOS of the cell (the fallback of the plan
+       made the baseline, see S1), vertical NPN on every n+ terminal in
+       pump_core, hold capacitors on X1 and X2.
+     - Rows junction_forward_startup and junction_forward_steady (project,
+       at most 0.5 V) from the stress measurement. Pump bench with plate
+       sources: 0.71 V tt, 0.76 V slow, 0.63 V fast, so still open (failure
+       note 3.1). Efficiency and backward charge rows run with the NPNs in
+       the netlist.
+   * - R2
+     - After AA falls the boosted gate must follow a fast falling plate;
+       a small clamp lets the input switch turn on halfway down the edge.
+     - breaks backward_charge
+     - Clamps MN3 and MN6 of 45 um.
+     - Stage bench (clocking and pump_core), figure gate_above_node_v
+       while the aux plate is low. The start-up deck prints backward charge
+       of the first cycles.
+   * - R3
+     - A decision taken at CLK falling saw one of the two transfers, giving
+       316 mV of ripple at fast.
+     - breaks ripple
+     - SAMPLE rises after the falling sequence has completed (t1 state),
+       in every period.
+     - Ripple and vneg_error rows at every corner.
+   * - R4
+     - With 24 pF the unregulated VNEG at slow was about -6.1 V.
+     - degrades margin
+     - C_P of 28.1 pF.
+     - Pump bench with plate sources: -7.00 V at 1 mA at slow, -8.06 V tt,
+       -9.07 V fast.
+   * - R5
+     - At the plan's rate, start-up and no-load decks exceed every time
+       limit.
+     - blocks the design
+     - Rate measured on the top level first; start-up ends at 4 us,
+       regulation at 2.5 us, no-load current from one firing.
+     - Rate and CPU minutes of each bench in the README.
+   * - R6
+     - Detectors on VDDL tripped at 22 to 33 % of the plate swing, so the
+       boost could land while the node was below VIN.
+     - breaks backward_charge
+     - plate_detect on VDDH, Schmitt trigger at 65 % rising and 32 %
+       falling, shifted down to VDDL.
+     - Stage bench, figure boost_node_margin_v (node minus VIN when the
+       gate passes VIN + 0.7 V). Crossings outside CI not run yet.
+   * - R7
+     - Comparator kickback into a bare SENSE node, not common-mode.
+     - breaks accuracy
+     - Replica path on REF, 0.52 pF on SENSE and on REF.
+     - Regulator bench: offset under 0.5 mV at SENSE at tt, slow and fast,
+       codes 0, 16 and 31. vneg_error row.
+   * - R8
+     - Trim span short with 550 Ohm steps, or with the code reversed.
+     - fails the trim span
+     - 570 Ohm steps at W 1.41 um, 16 steps on the small-VNEG side.
+     - Regulator bench: code 0 trips at -5.478 V (-8.7 %), code 31 at
+       -6.536 V (+8.9 %) at tt. The trim row waits for the trim bench.
+   * - R9
+     - READY rose with no VREF; a VREF drop could overstress the PMOS
+       input.
+     - false status, overstress
+     - READY after 32 run cycles and a skip decision; SENSE clamp.
+     - pump_ctrl RTL. Slow VREF drop: SENSE stays above -0.32 V; a 10 ns
+       drop reaches -0.56 V (failure note 4.6, open). The logic bench case
+       with VREF absent is not built yet.
+   * - R10
+     - At 0.1 mA idle cycles make the backward ratio meaningless.
+     - breaks backward_charge
+     - Ratio only over cycles in which CKG pulsed.
+     - Measurement tests: idle stretch, known answer, edge order swapped,
+       current written with the other sign, directions reversed, worst
+       switch first and last, missing and garbled input. All pass.
+   * - R11
+     - Output and input switch labels swapped against the pump paper.
+     - confusion in review
+     - Labels as in Section II.B of the pump paper.
+     - pump_stage schematic: MN1, MN2 output, MN4, MN5 input, MN3, MN6
+       clamps.
+   * - R12
+     - Deep n-well figures are negative when healthy.
+     - breaks the dnw rows spuriously
+     - dnw_forward_v and junction_forward_v listed in as_printed.
+     - Stress measurement test with a forward-biased junction that reads
+       positive (0.3 V and 1.3 V).
+
+3. Cases of the second reading
+==============================
+
+The three cases of the second reading are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - At slow the boost path (detector, shifters, phase generator,
+       driver) cannot arrive before the node passes its far terminal, so
+       the junctions take the pumped charge.
+     - blocks the design
+     - Body switching of all six NMOS of each cell is the baseline. The
+       detectors only order the phases.
+     - Same rows as R1. The residual junction bias comes from the body
+       switches' dead band (failure note 3.1).
+   * - S2
+     - A skip decision stopped the comparator clock, so the pump never
+       restarted.
+     - blocks the design
+     - phase_gen takes the free-running CLK; SAMPLE rises in every period
+       once CLK is low and the plates rest in t1, and falls when CLK rises.
+     - Clocking bench: SAMPLE 0.16 ns after CLK falls in a skipped period
+       at tt. Start-up and regulation decks.
+   * - S3
+     - pump_stage had no pins for its pumping nodes, so the NPNs could not
+       be attached above it and would vanish with extraction.
+     - degrades the extracted rows
+     - pump_stage brings out N1, N2, G1, G2 and the six body nets; the NPNs
+       sit in pump_core.
+     - The stress measurement fails when a MOS of the pump has no well
+       junction; the saved-vector list comes from the simulated netlist.

@@ -1,0 +1,230 @@
+==============================
+drawdownpump design failures
+==============================
+
+Each note gives the symptom, its cause and the fix. Notes marked open are
+also rows of signoff/pending.
+
+1. Simulator and kit
+====================
+
+1.1 KLU stops the top level at its first step
+---------------------------------------------
+
+Symptom
+    The whole-circuit transient aborted at 0.5 ps with "Timestep too
+    small ... trouble with node vddh".
+Cause
+    The KLU solver (``.option klu``) on this netlist. The same deck runs
+    with the default solver.
+Fix
+    The benches use the default solver. The top level runs at about
+    4.5 CPU minutes per simulated microsecond at tt without it.
+
+1.2 The kit's pw2dn diode stops the transient
+---------------------------------------------
+
+Symptom
+    "Timestep too small ... trouble with node vddh#branch" at the first
+    step, or steps near 1e-13 s, in the pump core.
+Cause
+    The p-well to deep n-well diode model carries a series resistance of
+    about 1e-12 Ohm. With its anode on a floating p-well away from 0 V the
+    step control fails. A copy with the series resistance removed runs.
+Fix
+    The pump core carries no pw2dn diode. The base to collector junction of
+    the vertical npn_05v5 on every p-well stands for the p-well to deep
+    n-well junction, and the stress measurement reads the wells from those
+    NPNs as well as from pw2dn diodes.
+
+1.3 A diode with series resistance and perimeter loses its anode current
+------------------------------------------------------------------------
+
+Symptom
+    A ps2dn diode at 0.6 V forward showed 0 A at its anode and 56 uA at
+    its cathode.
+Cause
+    ngspice-45 with both a series resistance and a perimeter on one diode.
+Fix
+    The perimeter of each ps2dn diode is folded into its area at the kit's
+    sidewall-to-area capacitance ratio (10.5 um), and perim is 0.
+
+1.4 The drain current of a reversed kit MOS has no sign
+-------------------------------------------------------
+
+Symptom
+    An nfet_g5v0d10v5 with Vds of -0.5 V reported ``@m...[id]`` of
+    +2.09 mA, while the source current showed the reversal.
+Cause
+    ngspice reports the BSIM4 drain current of a device in reverse mode as
+    a magnitude.
+Fix
+    The backward-charge measurement takes the magnitude of ``[id]`` and the
+    direction from the drain and source voltages. Its tests write the
+    current as a magnitude and set the direction with the node voltages.
+
+1.5 The first pump topology rule took the plates for pumping nodes
+------------------------------------------------------------------
+
+Symptom
+    The list of saved vectors failed with "pumping node xdut.pa1 reaches
+    1 chain nodes".
+Cause
+    A plate net also carries a large MIM to a non-ground net. Its driver
+    NMOS joined it to ground, which looked like a chain node.
+Fix
+    A pumping node must reach two distinct chain nodes through MOS
+    channels. Plate nets reach ground alone and drop out.
+
+2. Clocking
+===========
+
+2.1 One detector threshold cannot serve both edges
+--------------------------------------------------
+
+Symptom
+    A falling plate was reported as down at 35 % of its swing.
+Cause
+    A rising plate must trip near 0.65 VDDH and a falling one near
+    0.35 VDDH, and a plain skewed inverter has one trip point.
+Fix
+    plate_detect is a Schmitt trigger. Trips are 0.65/0.32 VDDH at tt.
+
+2.2 A thick-oxide inverter on VDDL was a slow down-shift
+--------------------------------------------------------
+
+Symptom
+    0.5 to 0.7 ns on the rising output at the slow corner.
+Cause
+    A thick PMOS with only 1.62 V of gate drive.
+Fix
+    A thick NMOS pair driven from VDDH sets and resets a thin PMOS latch
+    on VDDL.
+
+2.3 SAMPLE rises late at the slow corner (open)
+-----------------------------------------------
+
+Symptom
+    SAMPLE rises 9.4 ns after CLK falls at slow (7.97 ns at tt), against
+    the 4 to 6 ns of the architecture. The comparator and the clock-gate
+    latch then have about 3 ns before CLK rises.
+Cause
+    Every handshake step passes a level shifter whose pull-up edge stays
+    near 0.65 ns whatever its sizes, a driver and a detector. Four such
+    steps do not fit in 6 ns with plate edges of 1 to 1.5 ns.
+Fix
+    None yet. The options are sequencing in the VDDH domain with one
+    shifter for CKG, or a shorter chain to SAMPLE.
+
+2.4 Driver crossover current (open)
+-----------------------------------
+
+Symptom
+    About 85 pC a cycle from VDDH beyond the plates' own charge on a hard
+    plate load, against a budget of 91 pJ for the drivers.
+Cause
+    Most likely crowbar current in the 240/620 um output stage.
+Fix
+    None yet. Break-before-make drive of the last stage is the candidate.
+
+3. Pump
+=======
+
+3.1 Body switches leave a dead band (open)
+------------------------------------------
+
+Symptom
+    An n+ to p-well junction inside a deep n-well is forward biased by
+    0.63 to 0.76 V (clamp bodies above their pumping node), above the
+    project's 0.5 V.
+Cause
+    A body switch gated by the far channel terminal turns on only once
+    the terminals differ by a threshold. While a plate falls the body
+    floats on its capacitance to VDDH, and the node passes below it by up
+    to a threshold.
+Fix
+    None yet. The junction carries under 0.1 pC a cycle in the stage
+    bench.
+
+3.2 Start-up stress above 4.0 V (open)
+--------------------------------------
+
+Symptom
+    In a start from 0 V at tt, MN2 of stage 1 sees 4.85 V from gate (N2 at
+    +2.7 V) to body (BO1 at -2.2 V) at 42 ns, and the stress stays above
+    4.0 V for about 0.8 us.
+Cause
+    While the reservoir lags, the full plate swing adds to the difference
+    between the stage's nodes.
+Fix
+    None yet. A soft start (reduced plate swing or a slower first ramp) is
+    needed.
+
+4. Regulator
+============
+
+4.1 Comparator kickback set the trip point
+------------------------------------------
+
+Symptom
+    With bare 1/0.15 um pass gates and no capacitance on SENSE and REF,
+    both kicked +0.35 V at each evaluation and DEC flipped at 15 mV
+    (VNEG -5.91 V at code 16).
+Cause
+    The 8/1 um input gates follow the tail's rise, and the two paths
+    recover at different rates.
+Fix
+    0.52 pF MIM on SENSE and on REF, and 2/0.15 um pass gates. The offset
+    is now below 0.5 mV at SENSE.
+
+4.2 Compensating only the ends of the string
+--------------------------------------------
+
+Symptom
+    By analysis, the middle taps moved by about half a VNEG step at first
+    and settled over about 15 ns.
+Cause
+    The 17.7 kOhm chain of tap resistors between the two compensated ends.
+Fix
+    MIM pairs land on taps 0, 8, 16, 24 and 31, each matched to its own
+    tap's ratio.
+
+4.3 A diode clamp cannot hold SENSE at -0.3 V
+---------------------------------------------
+
+Symptom
+    A diode-connected 10/0.35 um lvt NMOS passed 0.07 to 0.46 uA at
+    -0.3 V, where 7 to 10 uA is needed.
+Fix
+    A gate-biased NMOS clamp on SENSE, with an identical copy on REF.
+
+4.4 A clamp on a tap shifts the other codes
+-------------------------------------------
+
+Symptom
+    With the clamp on TAP16, code 0 moved by about 0.4 %.
+Cause
+    TAP16 sits near +90 mV at code 0's trip, where the clamp still draws.
+Fix
+    The clamp is on SENSE, which is at 0 V at the trip of every code.
+
+4.5 A long, narrow PMOS fails the ss model check
+------------------------------------------------
+
+Symptom
+    pfet_01v8 of W 0.42 um, L 20 um aborted the run at ss (negative pclm).
+Fix
+    W 0.5 um.
+
+4.6 A fast VREF drop passes the SENSE clamp (open)
+--------------------------------------------------
+
+Symptom
+    A VREF drop over 10 ns pulled SENSE to -0.56 V. A drop over 2 us
+    stayed at -0.32 V.
+Cause
+    The compensation MIMs couple the VREF edge onto the taps, and the
+    clamp's 10 uA needs about 1 us to remove that charge.
+Fix
+    None yet. The datasheet must give a maximum VREF slew, or the anchors
+    must shrink.

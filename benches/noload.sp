@@ -11,6 +11,8 @@
 
 .control
 set num_threads=1
+* The print step also caps the time step; 50 ps as in the regulation deck,
+* whose comparator decisions came out late at 200 ps.
 tran 50p 1.2u
 
 * Firing from enable to 0.4 us, quiet time after it

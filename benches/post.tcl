@@ -14,12 +14,15 @@ set tools [file join [file dirname [file dirname [file normalize [info script]]]
 
 switch -- $bench {
     startup {
-        # First running cycles from enable
+        # First running cycles from enable; stress over the whole run
         set options {-first 20}
+        set window {}
     }
     regulation {
-        # Cycles in the measurement window only
-        set options {-from 1u}
+        # Cycles and stress in the measurement window only: the first
+        # 0.6 us settle the precharged state of the deck
+        set options {-from 0.6u}
+        set window {-from 0.6u}
     }
     default {
         puts stderr "post: unknown bench $bench"
@@ -29,7 +32,7 @@ switch -- $bench {
 
 cd $folder
 foreach command [list \
-        [list tclsh [file join $tools stress.tcl] $deck $raw] \
+        [list tclsh [file join $tools stress.tcl] $deck $raw {*}$window] \
         [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk {*}$options]] {
     if {[catch {exec {*}$command 2>@1} output]} {
         puts stderr $output

@@ -30,7 +30,9 @@ Rload   load  0  6k
 
 .control
 set num_threads=1
-tran 20p 250n
+* The print step also caps the time step; 20 ps and 100 ps gave the same
+* figures within 2 % at tt in half the time.
+tran 100p 250n
 
 * Gate above its own node while the aux plate is low
 let gate_above_node_v = -10

@@ -44,10 +44,14 @@ The cases of the first review are listed below.
      - After AA falls the boosted gate must follow a fast falling plate;
        a small clamp lets the input switch turn on halfway down the edge.
      - breaks backward_charge
-     - Clamps MN3 and MN6 of 45 um.
+     - Clamps MN3 and MN6 of 150 um. With the planned 45 um the gate led
+       its falling node by 1.10 V at tt and 1.27 V at fast, and the input
+       switch of stage 1 passed 2.98 % backward charge in the first cycle
+       after a long skip (regulation deck, tt, 0.1 mA; failure note 3.3).
      - Stage bench (clocking and pump_core), figure gate_above_node_v
-       while the aux plate is low. The start-up deck prints backward charge
-       of the first cycles.
+       while the aux plate is low: 0.56 V tt, 0.51 V slow, 0.63 V fast with
+       150 um clamps (schematic). Backward charge rows of the regulation
+       deck; the start-up deck prints backward charge of the first cycles.
    * - R3
      - A decision taken at CLK falling saw one of the two transfers, giving
        316 mV of ripple at fast.

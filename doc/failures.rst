@@ -76,6 +76,23 @@ Fix
     A pumping node must reach two distinct chain nodes through MOS
     channels. Plate nets reach ground alone and drop out.
 
+1.6 A 200 ps print step made the comparator decide late
+-------------------------------------------------------
+
+Symptom
+    With ``tran 200p`` the regulation deck at tt (code 16, 1 mA) showed
+    292 mV of ripple where ``tran 50p`` had shown 167 mV. VNEG rose about
+    130 mV above the trip point, through several SAMPLE pulses, before DEC
+    asked for a run.
+Cause
+    The print step also caps ngspice's time step. At 200 ps the StrongARM's
+    integration and regeneration, which last a few hundred picoseconds, are
+    resolved too coarsely and small inputs are decided wrongly. The stage
+    bench, which has no comparator, gave the same figures at 20 ps and
+    100 ps.
+Fix
+    The top-level decks keep a 50 ps step. The stage bench runs at 100 ps.
+
 2. Clocking
 ===========
 

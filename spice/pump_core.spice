@@ -59,12 +59,12 @@ XQ1MN5S VDDH S1_BI1  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 XS1MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ1MN4D VDDH S1_BI2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ1MN4S VDDH S1_BI2  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
+XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 
 * stage 2
 XS2MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
@@ -79,12 +79,12 @@ XQ2MN5S VDDH S2_BI1  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 XS2MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ2MN4D VDDH S2_BI2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ2MN4S VDDH S2_BI2  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
+XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 
 * stage 3
 XS3MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
@@ -99,11 +99,11 @@ XQ3MN5S VDDH S3_BI1  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 XS3MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
 XQ3MN4D VDDH S3_BI2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
 XQ3MN4S VDDH S3_BI2  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
-XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
-XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1673 perim=0
-XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=7 mult=7
-XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=13 mult=13
+XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
+XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
 
 .ends pump_core

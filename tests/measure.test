@@ -179,6 +179,17 @@ test stress-npn-wells {wells known from vertical NPNs instead of pw2dn diodes} -
     list [figure $result stress_v] [figure $result junction_forward_v] [figure $result dnw_forward_v]
 } -result {4.0000 -0.2000 -3.3000}
 
+test stress-window {-from leaves out the 4.0 V at 2 ns; 2.6 V drain to body at 3 ns remains} -body {
+    set raw [file join $scratch healthy.raw]
+    set result [tool stress [file join $cases toy_wells.cir] $raw -from 2.5n]
+    list [figure $result stress_v] [figure $result junction_forward_v]
+} -result {2.6000 -0.2000}
+
+test stress-window-empty {a window that starts after the waveform ends fails} -body {
+    set raw [file join $scratch healthy.raw]
+    fails [tool stress [file join $cases toy_wells.cir] $raw -from 1u]
+} -result 1
+
 test stress-missing-net {a terminal with no waveform fails} -body {
     set raw [file join $scratch partial.raw]
     waves::wells $raw [dict remove $healthy g2]

@@ -3,10 +3,11 @@
 # stress.tcl   MOS terminal stress and well junction bias
 # ----------------------------------------------------------------------------
 #
-# Usage: tclsh tools/stress.tcl DECK RAW [PREFIX]
+# Usage: tclsh tools/stress.tcl DECK RAW ?-prefix TEXT? ?-from SECONDS?
 #
 # DECK is the deck that was simulated (its .include files are read), RAW the
-# ngspice raw file with every node voltage. Prints PREFIX stress_v, the
+# ngspice raw file with every node voltage. -from leaves out the samples
+# before a time (the settling of a precharged deck). Prints stress_v, the
 # largest voltage between two terminals of any MOS; dnw_forward_v, the
 # largest forward bias of a p-well or substrate to deep n-well junction; and
 # junction_forward_v, the largest forward bias of an n+ to p-well junction
@@ -14,7 +15,16 @@
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
-proc main {deck raw prefix} {
+proc main {deck raw options} {
+    set prefix ""
+    set from ""
+    foreach {option value} $options {
+        switch -- $option {
+            -prefix { set prefix $value }
+            -from   { set from [pumpmeas::number $value "-from"] }
+            default { pumpmeas::fail "unknown option $option" }
+        }
+    }
     set devices [pumpmeas::flatten [pumpmeas::read_netlist $deck]]
     set mos [pumpmeas::mos_devices $devices]
     if {[llength $mos] == 0} {
@@ -89,13 +99,25 @@ proc main {deck raw prefix} {
 
     # Extremes in ngspice
     set script [list "set num_threads=1" "load [file normalize $raw]"]
+    # Samples before -from are pushed out of reach of the extremes; at least
+    # one sample must remain.
+    if {$from ne ""} {
+        lappend script "let early = 1e6 * (time lt $from)" "let late = vecmax(time)" \
+            "if late < $from" "echo error: the waveform ends before $from s" "end"
+        set mask_high " - early"
+        set mask_low " + early"
+    } else {
+        set mask_high ""
+        set mask_low ""
+    }
     set names {}
     set index 0
     dict for {kind entries} $pairs {
         dict for {key owner} $entries {
             lassign $key high low
             set difference "[vector $high] - [vector $low]"
-            lappend script "let m$index = vecmax($difference)" "let n$index = vecmin($difference)" "print m$index n$index"
+            lappend script "let m$index = vecmax($difference$mask_high)" \
+                "let n$index = vecmin($difference$mask_low)" "print m$index n$index"
             lappend names [list $index $kind $high $low $owner]
             incr index
         }
@@ -160,11 +182,11 @@ proc run_ngspice {script expected} {
     return $values
 }
 
-if {[llength $argv] < 2 || [llength $argv] > 3} {
-    puts stderr "usage: stress.tcl DECK RAW \[PREFIX\]"
+if {[llength $argv] < 2 || [llength $argv] % 2} {
+    puts stderr "usage: stress.tcl DECK RAW ?-prefix TEXT? ?-from SECONDS?"
     exit 2
 }
-if {[catch {main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2]} message]} {
+if {[catch {main [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
     puts stderr "stress: $message"
     exit 1
 }

@@ -11,23 +11,23 @@ T {16 units of 29.5 um, 28.1 pF. Bottom plate (c1) on the driver.} 60 10 0 0 0.2
 T {1.22 pF, lifts the input gate by about 0.8 VDDH} 60 160 0 0 0.2 0.2 {}
 T {output switch, 150 um in 6 fingers for 1 mA per branch} 60 330 0 0 0.2 0.2 {}
 T {input switch, same size as the output switch} 60 480 0 0 0.2 0.2 {}
-T {clamp, 45 um carries about 4 mA while the plate falls} 60 630 0 0 0.2 0.2 {}
+T {clamp, 150 um: the gate follows a plate falling at about 30 V/ns within 0.6 V (stage bench, tt); 45 um lagged 1.1 V} 60 630 0 0 0.2 0.2 {}
 T {well to N1 when N1 is lower, 10 um for the well and NPN charge} 560 330 0 0 0.2 0.2 {}
 T {well to VOUT when VOUT is lower} 560 480 0 0 0.2 0.2 {}
 T {well to N1 when N1 is lower} 560 630 0 0 0.2 0.2 {}
 T {well to VIN when VIN is lower} 560 780 0 0 0.2 0.2 {}
-T {well to G1 when G1 is lower, 5 um for the smaller clamp well} 560 930 0 0 0.2 0.2 {}
+T {well to G1 when G1 is lower, 10 um as for the main switches, whose well size the clamp now has} 560 930 0 0 0.2 0.2 {}
 T {well to N1 when N1 is lower} 560 1080 0 0 0.2 0.2 {}
 T {16 units of 29.5 um, 28.1 pF. Bottom plate (c1) on the driver.} 1060 10 0 0 0.2 0.2 {}
 T {1.22 pF, lifts the input gate by about 0.8 VDDH} 1060 160 0 0 0.2 0.2 {}
 T {output switch, 150 um in 6 fingers for 1 mA per branch} 1060 330 0 0 0.2 0.2 {}
 T {input switch, same size as the output switch} 1060 480 0 0 0.2 0.2 {}
-T {clamp, 45 um carries about 4 mA while the plate falls} 1060 630 0 0 0.2 0.2 {}
+T {clamp, 150 um: the gate follows a plate falling at about 30 V/ns within 0.6 V (stage bench, tt); 45 um lagged 1.1 V} 1060 630 0 0 0.2 0.2 {}
 T {well to N2 when N2 is lower, 10 um for the well and NPN charge} 1560 330 0 0 0.2 0.2 {}
 T {well to VOUT when VOUT is lower} 1560 480 0 0 0.2 0.2 {}
 T {well to N2 when N2 is lower} 1560 630 0 0 0.2 0.2 {}
 T {well to VIN when VIN is lower} 1560 780 0 0 0.2 0.2 {}
-T {well to G2 when G2 is lower, 5 um for the smaller clamp well} 1560 930 0 0 0.2 0.2 {}
+T {well to G2 when G2 is lower, 10 um as for the main switches, whose well size the clamp now has} 1560 930 0 0 0.2 0.2 {}
 T {well to N2 when N2 is lower} 1560 1080 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VOUT}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 20 420 2 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 450 0 0 {name=l10 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 20 480 2 0 {name=l11 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 450 2 0 {name=l12 sig_type=std_logic lab=BI1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MN3 L=0.5 W=45 nf=2 ad=6.525 as=13.05 pd=45.58 ps=91.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MN3 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 2 0 {name=l13 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 630 2 0 {name=l15 sig_type=std_logic lab=N1}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 520 720 2 0 {name=l29 sig_type=std_logic lab=BI1}
 C {lab_pin.sym} 480 750 0 0 {name=l30 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 520 780 2 0 {name=l31 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 520 750 2 0 {name=l32 sig_type=std_logic lab=BI1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 900 0 0 {name=MBC1G L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 900 0 0 {name=MBC1G L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 870 2 0 {name=l33 sig_type=std_logic lab=BC1}
 C {lab_pin.sym} 480 900 0 0 {name=l34 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 520 930 2 0 {name=l35 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 520 900 2 0 {name=l36 sig_type=std_logic lab=BC1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1050 0 0 {name=MBC1N L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1050 0 0 {name=MBC1N L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1020 2 0 {name=l37 sig_type=std_logic lab=BC1}
 C {lab_pin.sym} 480 1050 0 0 {name=l38 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 520 1080 2 0 {name=l39 sig_type=std_logic lab=N1}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1020 420 2 0 {name=l49 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 980 450 0 0 {name=l50 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1020 480 2 0 {name=l51 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1020 450 2 0 {name=l52 sig_type=std_logic lab=BI2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MN6 L=0.5 W=45 nf=2 ad=6.525 as=13.05 pd=45.58 ps=91.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MN6 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 570 2 0 {name=l53 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1020 630 2 0 {name=l55 sig_type=std_logic lab=N2}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 1520 720 2 0 {name=l69 sig_type=std_logic lab=BI2}
 C {lab_pin.sym} 1480 750 0 0 {name=l70 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1520 780 2 0 {name=l71 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1520 750 2 0 {name=l72 sig_type=std_logic lab=BI2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=MBC2G L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=MBC2G L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 870 2 0 {name=l73 sig_type=std_logic lab=BC2}
 C {lab_pin.sym} 1480 900 0 0 {name=l74 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1520 930 2 0 {name=l75 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1520 900 2 0 {name=l76 sig_type=std_logic lab=BC2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1050 0 0 {name=MBC2N L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1050 0 0 {name=MBC2N L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 1020 2 0 {name=l77 sig_type=std_logic lab=BC2}
 C {lab_pin.sym} 1480 1050 0 0 {name=l78 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1520 1080 2 0 {name=l79 sig_type=std_logic lab=N2}

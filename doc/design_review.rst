@@ -5,11 +5,10 @@ drawdownpump design review record
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who took no part in it.
-They worked concrete cases through the plan and reported faults they could
-show. A second reading of the plan and the specification added three more
+The plan was reviewed before design: the review worked concrete cases
+through the plan and reported the faults it could show (R1 to R12). A second reading of the plan and the specification added three more
 cases (S1 to S3). The table below keeps each case, its severity, the fix in
-the design and the run or test that covers it. Results name their bench,
+the design and the run or test that checks it. Results name their bench,
 corner and netlist kind; every figure here comes from the schematic.
 
 2. Findings of the first review
@@ -25,7 +24,7 @@ The cases of the first review are listed below.
      - Failing case
      - Severity
      - Fix
-     - Covered by, and result
+     - Test or run, and result
    * - R1
      - A plate edge moves its node about 0.935 VDDH while a stage holds
        2.0 V, so the node passes its far terminal by 0.8 to 1.4 V and the
@@ -133,7 +132,7 @@ The three cases of the second reading are listed below.
      - Failing case
      - Severity
      - Fix
-     - Covered by, and result
+     - Test or run, and result
    * - S1
      - At slow the boost path (detector, shifters, phase generator,
        driver) cannot arrive before the node passes its far terminal, so
@@ -157,5 +156,7 @@ The three cases of the second reading are listed below.
      - degrades the extracted rows
      - pump_stage brings out N1, N2, G1, G2 and the six body nets; the NPNs
        sit in pump_core.
-     - The stress measurement fails when a MOS of the pump has no well
-       junction; the saved-vector list comes from the simulated netlist.
+     - The backward-charge measurement, run after every start-up and
+       regulation deck, fails when a main switch lacks a vertical NPN on
+       either n+ terminal (measurement test backward-missing-npn passes);
+       the same NPN lines serve a schematic or an extracted stage.

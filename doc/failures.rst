@@ -152,16 +152,19 @@ Fix
 
 Symptom
     An n+ to p-well junction inside a deep n-well is forward biased by
-    0.63 to 0.76 V (clamp bodies above their pumping node), above the
-    project's 0.5 V.
+    0.63 to 0.76 V in the pump bench with plate sources, and by 0.83 to
+    0.90 V in the top-level decks at tt (body of an input switch of stage
+    1 above its pumping node), above the project's 0.5 V.
 Cause
     A body switch gated by the far channel terminal turns on only once
     the terminals differ by a threshold. While a plate falls the body
     floats on its capacitance to VDDH, and the node passes below it by up
     to a threshold.
 Fix
-    None yet. The junction carries under 0.1 pC a cycle in the stage
-    bench.
+    None yet. The charge the junction carries has not been measured at the
+    top level. Candidates are body switches driven from the boosted gates,
+    which have no dead band, or a coupling of each body to its aux plate so
+    that it moves down before its node does.
 
 3.2 Start-up stress above 4.0 V (open)
 --------------------------------------
@@ -176,6 +179,59 @@ Cause
 Fix
     None yet. A soft start (reduced plate swing or a slower first ramp) is
     needed.
+
+3.3 The input switch's gate lagged a falling plate
+--------------------------------------------------
+
+Symptom
+    In the regulation deck at tt and 0.1 mA (old 45 um clamps, 200 ps
+    step) the input switch of stage 1 passed 2.98 % backward charge in the
+    first cycle after a long skip, above the 2.0 % of backward_charge. The
+    stage bench showed the gate up to 1.10 V above its falling node at tt
+    and 1.27 V at fast.
+Cause
+    A plate whose node floats falls at about 30 V/ns. The 45 um clamp that
+    ties the gate to the node could not discharge the gate and its aux
+    capacitor as fast, so the switch turned on while its node was below
+    VIN and fed VIN into the node.
+Fix
+    Clamps MN3 and MN6 of 150 um. The gate now leads by at most 0.56 V at
+    tt, 0.51 V at slow and 0.63 V at fast (stage bench), and the regulation
+    deck at tt reads 0.51 % at 1 mA and 0.62 % at 0.1 mA (50 ps step).
+
+3.4 Steady stress above 4.0 V at light load (open)
+--------------------------------------------------
+
+Symptom
+    The regulation deck at tt and 0.1 mA reads 4.16 V from gate to body of
+    MN1 in stage 3 (gate N1, body BO2); at 1 mA the worst is 3.94 V.
+Cause
+    When a plate rises, its node rises by the plate swing (about 3.07 V at
+    3.3 V) from near VOUT, and passes VIN by the swing less the stage step
+    (about 1 V) before the aux boost turns the input switch on. The
+    cross-coupled output switch of the other side then sees that node as
+    its gate while its own node, and body, sit a swing below VIN. The
+    stress is about twice the swing less the stage step, and grows with
+    VDDH.
+Fix
+    None yet. The input switch must conduct while its plate rises (an
+    earlier boost, or slower plate edges that the boost can follow), or
+    the swing must shrink near regulation.
+
+3.5 A precharged deck read its own start as stress
+--------------------------------------------------
+
+Symptom
+    The regulation deck read 5.43 V of stress at 86 ns at every trim code
+    and load.
+Cause
+    The deck starts from .ic values on VNEG, X1 and X2 only; the stage nodes
+    start from the operating point and the first cycles jump. That is the
+    deck's start, not a state the pump reaches in regulation.
+Fix
+    The stress measurement takes a window (``-from``), and the regulation
+    deck reads stress, like its other figures, from 0.6 us on. Stress from
+    0 V is the start-up deck's row.
 
 4. Regulator
 ============

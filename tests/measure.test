@@ -130,6 +130,13 @@ test backward-cut-off {a waveform cut short fails} -body {
     fails [tool backward $toy $raw v(ckg) v(clk)]
 } -result 1
 
+test backward-missing-npn {a main switch without its NPN fails} -body {
+    set raw [file join $scratch known.raw]
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches
+    set result [tool backward [file join $cases toy_pump_no_npn.cir] $raw v(ckg) v(clk)]
+    list [fails $result] [string match "*NPN*xs1.xm5 at 0*" [lindex $result 2]]
+} -result {1 1}
+
 test backward-no-pump {a netlist with no pumping node fails} -body {
     set raw [file join $scratch known.raw]
     fails [tool backward [file join $cases toy_wells.cir] $raw v(ckg) v(clk)]

@@ -12,7 +12,8 @@
 # A cycle starts where CKG rises and lasts one CLK period. Only such cycles
 # count, because an idle period passes almost no forward charge. The
 # waveform must hold each main switch's drain current and the voltages of
-# its drain and source.
+# its drain and source. The netlist must give every main switch a vertical
+# NPN on each n+ terminal, or the run left out their VDDH current and fails.
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
@@ -36,6 +37,7 @@ proc main {deck raw ckg clk options} {
     if {[llength $switches] != $expected} {
         pumpmeas::fail "found [llength $switches] main switches in $deck, not $expected"
     }
+    pumpmeas::require_npns $devices $switches
 
     set header [pumpmeas::raw_header $raw]
     set wanted [list [pumpmeas::normalise_vector $ckg voltage] [pumpmeas::normalise_vector $clk voltage]]

@@ -336,6 +336,42 @@ proc pumpmeas::main_switches {devices {large 5e-12}} {
     return $result
 }
 
+# Fails unless every main switch has a vertical NPN on each of its two n+
+# terminals: emitter on the terminal, base on the switch's body. Without
+# them a run leaves out the collector current from VDDH.
+proc pumpmeas::require_npns {devices switches} {
+    set bodies [dict create]
+    foreach mos [mos_devices $devices] {
+        lassign $mos path model drain gate source body
+        dict set bodies $path $body
+    }
+    set npns [dict create]
+    foreach device $devices {
+        lassign $device kind path model nets
+        if {$kind eq "bjt" && [string match *npn* $model]} {
+            lassign $nets collector base emitter
+            dict set npns [list $base [canonical $emitter]] $path
+        }
+    }
+    set missing {}
+    foreach switch $switches {
+        lassign $switch path model node chain
+        set body [dict get $bodies $path]
+        foreach terminal [list $node $chain] {
+            if {![dict exists $npns [list $body [canonical $terminal]]]} {
+                lappend missing "$path at $terminal"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        fail "netlist: [llength $missing] main-switch terminal(s) have no vertical NPN to their well: [lrange $missing 0 3]"
+    }
+}
+
+proc pumpmeas::canonical {net} {
+    return [expr {$net in {0 gnd} ? "0" : $net}]
+}
+
 # Value from the instance's W, L (um) and multipliers at 2 fF/um2. It only
 # tells pumping capacitors from the rest, so the corner does not matter.
 proc pumpmeas::mim_farads {device} {

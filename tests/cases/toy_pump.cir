@@ -1,6 +1,7 @@
 * toy_pump.cir   three-stage pump topology for measurement tests
 * Parsed only, never simulated. Stage 2 draws two switches with drain and
 * source the other way round, so that the drain orientation is exercised.
+* Every main switch has a vertical NPN on each n+ terminal.
 
 .subckt toy_stage vin vout n1 n2 g1 g2 pa pb aa ab dnw
 XM2 vout n2 n1 bo1 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=150 nf=10
@@ -18,6 +19,14 @@ XD2 bo2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD3 bi1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD4 bi2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD5 0 dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+XQ2A dnw bo1 n1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ2B dnw bo1 vout 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ1A dnw bo2 n2 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ1B dnw bo2 vout 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ5A dnw bi1 n1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ5B dnw bi1 vin 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ4A dnw bi2 n2 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ4B dnw bi2 vin 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
 .ends
 
 .subckt toy_stage_turned vin vout n1 n2 g1 g2 pa pb aa ab dnw
@@ -36,6 +45,14 @@ XD2 bo2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD3 bi1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD4 bi2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 XD5 0 dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+XQ2A dnw bo1 n1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ2B dnw bo1 vout 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ1A dnw bo2 n2 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ1B dnw bo2 vout 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ5A dnw bi1 n1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ5B dnw bi1 vin 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ4A dnw bi2 n2 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
+XQ4B dnw bi2 vin 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=20
 .ends
 
 Xs1 0 x1 s1n1 s1n2 s1g1 s1g2 pa pb aa ab vddh toy_stage

@@ -102,7 +102,8 @@ MIM to a non-ground net that reaches two chain nodes (ground, X1, X2 or
 VNEG) through MOS channels; the chain order from ground tells input from
 output switches. ngspice reports the drain current of a reversed kit MOS as
 a magnitude, so the direction of each switch current is taken from its
-drain and source voltages. Backward charge counts only cycles in which CKG
+drain and source voltages. A main switch without a vertical NPN on each
+n+ terminal fails the measurement. Backward charge counts only cycles in which CKG
 pulsed, each lasting one CLK period from the CKG edge. Stress is the largest
 voltage between two terminals of any MOS; the deep n-well and junction
 figures are forward biases and negative when healthy. The list of saved
@@ -113,7 +114,7 @@ inputs in `tests/cases/` run with `make measure-test`.
 ## 7. Documents
 
 - `doc/design_review.rst`: the review findings, fixes and the runs that
-  cover them.
+  check them.
 - `doc/failures.rst`: design failures met so far, with symptom, cause and
   fix.
 - `signoff/pending`: every open row and every part not yet built.

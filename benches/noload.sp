@@ -6,8 +6,9 @@
 .include harness.spice
 .save i(vvddh) i(vvddl) v(vneg) v(en)
 
-* Just above the target, so that the loop fires once early in the run
-.ic v(vneg)=-5.97 v(xdut.xcore.x1)=-1.99 v(xdut.xcore.x2)=-3.98
+* Above the trip point at every trim code near the design point, so that the
+* loop fires early in the run
+.ic v(vneg)=-5.8 v(xdut.xcore.x1)=-1.93 v(xdut.xcore.x2)=-3.87
 
 .control
 set num_threads=1
@@ -28,8 +29,13 @@ let droop_rate = (vneg_end - vneg_after) / 0.7u
 let step = vneg_before - vneg_after
 let period = step / droop_rate
 let extra = charge_firing - current_quiet * 0.39u
-let idle_ua = 1e6 * (current_quiet + extra / period)
-let period_us = period * 1e6
-echo "pfm_period_us = $&period_us"
-echo "idle_ua = $&idle_ua"
+* A run with no firing or no droop has no figure, so the row fails
+if (step > 0.01) & (droop_rate > 0)
+  let idle_ua = 1e6 * (current_quiet + extra / period)
+  let period_us = period * 1e6
+  echo "pfm_period_us = $&period_us"
+  echo "idle_ua = $&idle_ua"
+else
+  echo "noload: no firing and droop to measure, step $&step V"
+end
 .endc

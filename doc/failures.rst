@@ -91,7 +91,10 @@ Cause
     bench, which has no comparator, gave the same figures at 20 ps and
     100 ps.
 Fix
-    The top-level decks keep a 50 ps step. The stage bench runs at 100 ps.
+    The regulation and no-load decks keep a 50 ps step. At 100 ps the
+    regulation deck at tt still read 33 % more ripple (205 mV against
+    154 mV) with its other figures within 1.5 %, so only the start-up deck,
+    which reads no ripple, runs at 100 ps. The stage bench runs at 100 ps.
 
 2. Clocking
 ===========
@@ -162,9 +165,14 @@ Cause
     to a threshold.
 Fix
     None yet. The charge the junction carries has not been measured at the
-    top level. Candidates are body switches driven from the boosted gates,
-    which have no dead band, or a coupling of each body to its aux plate so
-    that it moves down before its node does.
+    top level. One attempt was made in the stage bench at tt and not kept.
+    A MIM of 1 pF (then 2 pF) from each input-switch body and each clamp
+    body to its plate made the body fall with its node. The input-switch bodies of
+    stages 2 and 3 came down to 0.46 to 0.64 V, stage 1 stayed at 0.72 V,
+    the clamp bodies rose to 0.82 to 0.90 V against their gates (the
+    coupling lifts them when the plate rises) and the stress rose from
+    3.94 V to 4.09 V. The remaining candidate is body switches driven from
+    signals that lead the node, such as the boosted gates.
 
 3.2 Start-up stress above 4.0 V (open)
 --------------------------------------
@@ -204,7 +212,7 @@ Fix
 
 Symptom
     The regulation deck at tt and 0.1 mA reads 4.16 V from gate to body of
-    MN1 in stage 3 (gate N1, body BO2); at 1 mA the worst is 3.94 V.
+    MN1 in stage 3 (gate N1, body BO2). At 1 mA the worst is 3.94 V.
 Cause
     When a plate rises, its node rises by the plate swing (about 3.07 V at
     3.3 V) from near VOUT, and passes VIN by the swing less the stage step
@@ -225,13 +233,31 @@ Symptom
     The regulation deck read 5.43 V of stress at 86 ns at every trim code
     and load.
 Cause
-    The deck starts from .ic values on VNEG, X1 and X2 only; the stage nodes
+    The deck starts from .ic values on VNEG, X1 and X2 only, and the stage nodes
     start from the operating point and the first cycles jump. That is the
     deck's start, not a state the pump reaches in regulation.
 Fix
     The stress measurement takes a window (``-from``), and the regulation
     deck reads stress, like its other figures, from 0.6 us on. Stress from
     0 V is the start-up deck's row.
+
+3.6 Stage 1 stalled in a start at slow
+--------------------------------------
+
+Symptom
+    The start-up deck at slow crept to only -4.0 V after 2 us at 1 mA, with
+    X1 near -0.65 V. VDDH drew about 6 mA.
+Cause
+    In a start, X1 is near 0 V, so a rising plate lifts node N1 about
+    2.3 V above VIN. The aux boost left the input switch's gate only about
+    1.35 V above VIN at slow, and the weak switch emptied a third of that
+    before the plate fell again. A precharged regulation deck at slow does
+    not show it, because the overshoot is then under 1 V.
+Fix
+    C_aux of 1.8 pF instead of 1.22 pF. A pump-only bench at slow that
+    starts from the stalled state (VNEG -4.0 V, X1 -0.65 V) reached X1 of
+    -1.87 V and VNEG of -5.41 V in 400 ns, against -0.36 V and -4.68 V
+    before.
 
 4. Regulator
 ============
@@ -289,6 +315,24 @@ Symptom
 Fix
     W 0.5 um.
 
+4.7 The divider anchors slowed the tap's settling
+-------------------------------------------------
+
+Symptom
+    After a start-up ramp VNEG overshot to -6.36 V at tt and was still
+    1.3 % off its final value 2 us later. A divider alone, with VNEG ramped
+    to -6.0 V in 1 us, left TAP15 51 mV high, decaying over about 2 us.
+Cause
+    The anchor capacitors matched the resistance ratio but not the
+    string's own capacitance to substrate (the p2ps part of the
+    res_high_po model). The mismatch decays through about 100 kOhm into
+    the anchors' 12 pF.
+Fix
+    Each lower anchor is 11 % larger (W 14.9 um). TAP15 is then within
+    1.5 mV of its final value from the end of the ramp, at tt, slow and
+    fast. With the anchors removed it settled within 0.2 us, but the tap
+    would lose the low source impedance that design review R7 needs.
+
 4.6 A fast VREF drop passes the SENSE clamp (open)
 --------------------------------------------------
 
@@ -301,3 +345,33 @@ Cause
 Fix
     None yet. The datasheet must give a maximum VREF slew, or the anchors
     must shrink.
+
+5. Benches
+==========
+
+5.1 A no-load deck that never fired read 13.9 uA
+------------------------------------------------
+
+Symptom
+    With trim code 15 the no-load deck printed 13.9 uA and a negative PFM
+    period.
+Cause
+    The deck started VNEG at -5.97 V, below the new trip point, so the loop
+    never fired. The formula still gave a number.
+Fix
+    The deck starts at -5.8 V and prints idle_ua only when a firing and a
+    droop were seen, so such a run fails.
+
+5.2 The start-up deck ran out of time at slow
+---------------------------------------------
+
+Symptom
+    With 8 runs sharing the machine, the 2.5 us start-up deck at slow was
+    stopped at signoff's 30-minute limit.
+Cause
+    The top level runs at about 5 CPU minutes per microsecond alone at
+    50 ps, and about twice that when every core is busy.
+Fix
+    The deck ends at 2.0 us and runs at 100 ps, which gave the figures it
+    prints within 1.5 % of a 50 ps run. It prints them only when the means
+    of VNEG over its last two 0.4 us windows agree within 0.5 %.

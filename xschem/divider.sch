@@ -319,36 +319,36 @@ C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=RU6 W=1.41 L=79.45 model=re
 C {lab_pin.sym} 2000 -530 0 1 {name=l240 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2000 -470 0 1 {name=l241 sig_type=std_logic lab=UP5}
 C {lab_pin.sym} 1980 -500 0 0 {name=l242 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CL0 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CL0 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l243 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 2600 30 0 1 {name=l244 sig_type=std_logic lab=VNEG}
-T {0.4 pF from VNEG to anchor TAP0} 2670 -10 0 0 0.2 0.2 {}
+T {0.44 pF from VNEG to anchor TAP0. Each lower MIM is 11 % above the resistance ratio to make up for the string's own capacitance to substrate. At the plain ratio a start-up ramp left the tap 50 mV off, settling over 2 us.} 2670 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -150 0 0 {name=CU0 model=cap_mim_m3_1 W=30.25 L=30.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -180 0 1 {name=l245 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2600 -120 0 1 {name=l246 sig_type=std_logic lab=TAP0}
-T {upper MIM: CU/CL equals the tap's resistance ratio below/above} 2670 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=CL8 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+T {upper MIM sized from the tap's resistance ratio below/above} 2670 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=CL8 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -430 0 1 {name=l247 sig_type=std_logic lab=TAP8}
 C {lab_pin.sym} 2600 -370 0 1 {name=l248 sig_type=std_logic lab=VNEG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -550 0 0 {name=CU8 model=cap_mim_m3_1 W=30.92 L=30.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -580 0 1 {name=l249 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2600 -520 0 1 {name=l250 sig_type=std_logic lab=TAP8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -800 0 0 {name=CL16 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -800 0 0 {name=CL16 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -830 0 1 {name=l251 sig_type=std_logic lab=TAP16}
 C {lab_pin.sym} 2600 -770 0 1 {name=l252 sig_type=std_logic lab=VNEG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -950 0 0 {name=CU16 model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -980 0 1 {name=l253 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2600 -920 0 1 {name=l254 sig_type=std_logic lab=TAP16}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1200 0 0 {name=CL24 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1200 0 0 {name=CL24 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -1230 0 1 {name=l255 sig_type=std_logic lab=TAP24}
 C {lab_pin.sym} 2600 -1170 0 1 {name=l256 sig_type=std_logic lab=VNEG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1350 0 0 {name=CU24 model=cap_mim_m3_1 W=32.36 L=32.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -1380 0 1 {name=l257 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2600 -1320 0 1 {name=l258 sig_type=std_logic lab=TAP24}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1600 0 0 {name=CL31 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1600 0 0 {name=CL31 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -1630 0 1 {name=l259 sig_type=std_logic lab=TAP31}
 C {lab_pin.sym} 2600 -1570 0 1 {name=l260 sig_type=std_logic lab=VNEG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1750 0 0 {name=CU31 model=cap_mim_m3_1 W=33.04 L=33.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -1780 0 1 {name=l261 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2600 -1720 0 1 {name=l262 sig_type=std_logic lab=TAP31}
-T {Every anchor pair matches its own tap's resistance ratio, so each resistor carries its DC share of a VNEG step at once. Anchors every 8 taps keep any tap within 1.1 kOhm of one at high frequency.} 2500 300 0 0 0.25 0.25 {}
+T {Every anchor pair matches its own tap's ratio, the string's capacitance to substrate included, so each resistor carries its DC share of a VNEG step at once. Anchors every 8 taps keep any tap within 1.1 kOhm of one at high frequency.} 2500 300 0 0 0.25 0.25 {}

@@ -8,7 +8,7 @@ E {}
 T {pump_stage.sch   one cross-coupled all-NMOS negative pump cell} -300 -200 0 0 0.4 0.4 {}
 T {DNW and GND are unused here. The well diodes and NPNs sit one level up.} -300 560 0 0 0.2 0.2 {}
 T {16 units of 29.5 um, 28.1 pF. Bottom plate (c1) on the driver.} 60 10 0 0 0.2 0.2 {}
-T {1.22 pF, lifts the input gate by about 0.8 VDDH} 60 160 0 0 0.2 0.2 {}
+T {1.8 pF. With 1.22 pF stage 1 stalled near -0.4 V at slow in a start from 0 V, its input switch boosted too little to empty the node.} 60 160 0 0 0.2 0.2 {}
 T {output switch, 150 um in 6 fingers for 1 mA per branch} 60 330 0 0 0.2 0.2 {}
 T {input switch, same size as the output switch} 60 480 0 0 0.2 0.2 {}
 T {clamp, 150 um: the gate follows a plate falling at about 30 V/ns within 0.6 V (stage bench, tt); 45 um lagged 1.1 V} 60 630 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {well to VIN when VIN is lower} 560 780 0 0 0.2 0.2 {}
 T {well to G1 when G1 is lower, 10 um as for the main switches, whose well size the clamp now has} 560 930 0 0 0.2 0.2 {}
 T {well to N1 when N1 is lower} 560 1080 0 0 0.2 0.2 {}
 T {16 units of 29.5 um, 28.1 pF. Bottom plate (c1) on the driver.} 1060 10 0 0 0.2 0.2 {}
-T {1.22 pF, lifts the input gate by about 0.8 VDDH} 1060 160 0 0 0.2 0.2 {}
+T {1.8 pF. With 1.22 pF stage 1 stalled near -0.4 V at slow in a start from 0 V, its input switch boosted too little to empty the node.} 1060 160 0 0 0.2 0.2 {}
 T {output switch, 150 um in 6 fingers for 1 mA per branch} 1060 330 0 0 0.2 0.2 {}
 T {input switch, same size as the output switch} 1060 480 0 0 0.2 0.2 {}
 T {clamp, 150 um: the gate follows a plate falling at about 30 V/ns within 0.6 V (stage bench, tt); 45 um lagged 1.1 V} 1060 630 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ C {iopin.sym} -300 510 0 0 {name=p18 lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP1 model=cap_mim_m3_1 W=29.5 L=29.5 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=PA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CA1 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CA1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=AA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN2 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 520 1050 2 0 {name=l40 sig_type=std_logic lab=BC1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CP2 model=cap_mim_m3_1 W=29.5 L=29.5 MF=16 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l41 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1000 30 0 0 {name=l42 sig_type=std_logic lab=PB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 150 0 0 {name=CA2 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 150 0 0 {name=CA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 120 0 0 {name=l43 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1000 180 0 0 {name=l44 sig_type=std_logic lab=AB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=MN1 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -16,12 +16,12 @@ set num_threads=1
 * gave the mean, efficiency, stress and backward charge within 1.5 % of a
 * 50 ps run in 70 % of the time, but 33 % more ripple. This deck reads no
 * ripple, so it runs at 100 ps to stay inside the run-time limit at slow.
-tran 100p 2u
+tran 100p 2.5u
 
 * Settling
 meas tran t_enable_edge when v(en)=0.8 rise=1
-meas tran vneg_before avg v(vneg) from=1.2u to=1.6u
-meas tran vneg_final avg v(vneg) from=1.6u to=2u
+meas tran vneg_before avg v(vneg) from=1.7u to=2.1u
+meas tran vneg_final avg v(vneg) from=2.1u to=2.5u
 let settle_level = 0.98 * vneg_final
 meas tran t_settled when v(vneg)=$&settle_level fall=1
 

@@ -366,12 +366,13 @@ Fix
 ---------------------------------------------
 
 Symptom
-    With 8 runs sharing the machine, the 2.5 us start-up deck at slow was
-    stopped at signoff's 30-minute limit.
+    With 8 runs sharing the machine, the 2.5 us start-up deck at slow, at
+    50 ps, was stopped at signoff's 30-minute limit.
 Cause
     The top level runs at about 5 CPU minutes per microsecond alone at
     50 ps, and about twice that when every core is busy.
 Fix
-    The deck ends at 2.0 us and runs at 100 ps, which gave the figures it
+    The deck ends at 2.5 us (VNEG crossed 98 % of its final value 1.45 us
+    after enable at slow) and runs at 100 ps, which gave the figures it
     prints within 1.5 % of a 50 ps run. It prints them only when the means
     of VNEG over its last two 0.4 us windows agree within 0.5 %.

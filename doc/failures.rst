@@ -155,9 +155,10 @@ Fix
 
 Symptom
     An n+ to p-well junction inside a deep n-well is forward biased by
-    0.63 to 0.76 V in the pump bench with plate sources, and by 0.83 to
-    0.90 V in the top-level decks at tt (body of an input switch of stage
-    1 above its pumping node), above the project's 0.5 V.
+    0.63 to 0.76 V in a first-cut pump bench with ideal plate sources (not
+    kept), and by 0.78 to 0.90 V in the start-up and regulation decks at
+    every corner, mostly the body of an input switch above its pumping
+    node. The project's limit is 0.5 V.
 Cause
     A body switch gated by the far channel terminal turns on only once
     the terminals differ by a threshold. While a plate falls the body
@@ -178,9 +179,11 @@ Fix
 --------------------------------------
 
 Symptom
-    In a start from 0 V at tt, MN2 of stage 1 sees 4.85 V from gate (N2 at
-    +2.7 V) to body (BO1 at -2.2 V) at 42 ns, and the stress stays above
-    4.0 V for about 0.8 us.
+    In a first-cut pump bench with ideal plate sources (not kept), at tt,
+    MN2 of stage 1 saw 4.85 V from gate (N2 at +2.7 V) to body (BO1 at
+    -2.2 V) at 42 ns, and the stress stayed above 4.0 V for about 0.8 us.
+    The start-up deck of the whole circuit (CI run) reads 5.31 V at tt,
+    4.42 V at slow and 5.71 V at fast, on MN1 or MN2 of stage 1.
 Cause
     While the reservoir lags, the full plate swing adds to the difference
     between the stage's nodes.
@@ -211,8 +214,12 @@ Fix
 --------------------------------------------------
 
 Symptom
-    The regulation deck at tt and 0.1 mA reads 4.16 V from gate to body of
-    MN1 in stage 3 (gate N1, body BO2). At 1 mA the worst is 3.94 V.
+    The regulation deck reads 4.14 V at tt and 4.62 V at fast from gate to
+    body of MN1 in stage 3 (gate N1, body BO2) at 0.1 mA, and 4.47 V on MN2
+    of stage 2 at fast and 1 mA. At tt and 1 mA the worst, 4.05 V, is the
+    output PMOS of the aux driver of stage 3, whose output is pulled about
+    0.75 V below ground through the 1.8 pF C_aux. Slow reads 3.62 V. With
+    1.22 pF aux capacitors tt read 3.94 V at 1 mA.
 Cause
     When a plate rises, its node rises by the plate swing (about 3.07 V at
     3.3 V) from near VOUT, and passes VIN by the swing less the stage step
@@ -224,7 +231,8 @@ Cause
 Fix
     None yet. The input switch must conduct while its plate rises (an
     earlier boost, or slower plate edges that the boost can follow), or
-    the swing must shrink near regulation.
+    the swing must shrink near regulation. The aux driver needs a pull-down
+    that holds its output at ground against C_aux.
 
 3.5 A precharged deck read its own start as stress
 --------------------------------------------------

@@ -21,8 +21,8 @@ switch -- $bench {
     regulation {
         # Cycles and stress in the measurement window only: the first
         # 0.6 us settle the precharged state of the deck
-        set options {-from 0.6u}
         set window {-from 0.6u}
+        set options $window
     }
     default {
         puts stderr "post: unknown bench $bench"

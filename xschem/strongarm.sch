@@ -19,6 +19,7 @@ C {lab_pin.sym} -280 -330 0 1 {name=l10 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -280 -300 0 1 {name=l11 sig_type=std_logic lab=VDDL}
 T {3/0.15 um: drives the tail and four resets in about 100 ps} -230 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -180 0 0 {name=MNC L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5/0.15 um, half of MPC: the falling edge of CKB only starts the evaluation (tail on, resets off)} -230 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -210 0 1 {name=l12 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} -320 -180 0 0 {name=l13 sig_type=std_logic lab=CK}
 C {lab_pin.sym} -280 -150 0 1 {name=l14 sig_type=std_logic lab=GND}

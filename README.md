@@ -66,32 +66,34 @@ low, 3.0 V, 1.62 V, 0 C) and fast (ff, res and cap high, 3.6 V, 1.98 V,
 70 C). Where a row is judged at two loads the table gives 1 mA / 0.1 mA.
 The gate_lead, boost_margin and junction_forward rows are the project's
 own. Every row that is missed or not built stands in `signoff/pending`
-with its reason. The table below gives the worst figure of each row at
-each corner.
+with its reason. The specification judges vneg_error, ripple,
+backward_charge and efficiency on the extracted pump; until the stages are
+drawn they are judged on the schematic. The table below gives the worst
+figure of each row at each corner, with "CI" for the run named above.
 
-| Row | Limit | tt | slow | fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| function_typical | within +-3 % | -0.71 % | | | startup | met |
-| function_corners | within +-3 % | -0.71 % | -0.87 % | -0.69 % | startup | met |
-| vneg_error | within +-3 % | -1.11 / 1.09 % | -1.32 / 0.22 % | -0.66 / 1.79 % | regulation | met |
-| ripple | at most 300 mV | 165 mV | 118 mV | 197 mV | regulation | met |
-| backward_charge | at most 2 % | 0.58 / 0.76 % | 0.81 / 1.09 % | 0.46 / 0.58 % | regulation | met |
-| startup | at most 10 us | 0.83 us | 1.42 us | 0.67 us | startup | met |
-| stress_startup | at most 4.0 V | 5.31 V | 4.42 V | 5.71 V | startup | missed |
-| stress_steady | at most 4.0 V | 4.05 / 4.14 V | 3.62 / 3.62 V | 4.47 / 4.62 V | regulation | missed |
-| dnw_startup | at most 0 V | -1.01 V | -0.58 V | -1.82 V | startup | met |
-| dnw_steady | at most 0 V | -2.83 / -2.98 V | -2.71 / -2.77 V | -2.89 / -3.09 V | regulation | met |
-| efficiency | at least 30 % | 36.9 % | 35.0 % | 35.9 % | regulation | met |
-| efficiency_typical (stretch) | at least 45 % | 36.9 % | | | regulation | missed |
-| idle_current | at most 150 uA | 43.4 uA | | | noload | met |
-| junction_forward_startup | at most 0.5 V | 0.87 V | 0.90 V | 0.80 V | startup | missed |
-| junction_forward_steady | at most 0.5 V | 0.86 / 0.83 V | 0.86 / 0.85 V | 0.80 / 0.78 V | regulation | missed |
-| gate_lead | at most 0.7 V | 0.59 V | 0.52 V | 0.67 V | stage | met |
-| boost_margin | at least 0 V | 0.96 V | 0.77 V | 1.16 V | stage | met |
-| untrimmed (stretch), trim | | | | | trim | not built |
-| model_agreement | | | | | model | not built |
-| logic_bench, logic_reset | | | | | logic | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | | flow | not built |
+| Row | Limit | tt | slow | fast | Run | Netlist | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| function_typical | within +-3 % | -0.71 % |  |  | CI, startup deck | schematic | met |
+| function_corners | within +-3 % | -0.71 % | -0.87 % | -0.69 % | CI, startup deck | schematic | met |
+| vneg_error | within +-3 % | -1.11 / 1.09 % | -1.32 / 0.22 % | -0.66 / 1.79 % | CI, regulation deck | schematic | met |
+| ripple | at most 300 mV | 165 mV | 118 mV | 197 mV | CI, regulation deck | schematic | met |
+| backward_charge | at most 2 % | 0.58 / 0.76 % | 0.81 / 1.09 % | 0.46 / 0.58 % | CI, regulation deck | schematic | met |
+| startup | at most 10 us | 0.83 us | 1.42 us | 0.67 us | CI, startup deck | schematic | met |
+| stress_startup | at most 4.0 V | 5.31 V | 4.42 V | 5.71 V | CI, startup deck | schematic | missed |
+| stress_steady | at most 4.0 V | 4.05 / 4.14 V | 3.62 / 3.62 V | 4.47 / 4.62 V | CI, regulation deck | schematic | missed |
+| dnw_startup | at most 0 V | -1.01 V | -0.58 V | -1.82 V | CI, startup deck | schematic | met |
+| dnw_steady | at most 0 V | -2.83 / -2.98 V | -2.71 / -2.77 V | -2.89 / -3.09 V | CI, regulation deck | schematic | met |
+| efficiency | at least 30 % | 36.9 % | 35.0 % | 35.9 % | CI, regulation deck | schematic | met |
+| efficiency_typical (stretch) | at least 45 % | 36.9 % |  |  | CI, regulation deck | schematic | missed |
+| idle_current | at most 150 uA | 43.4 uA |  |  | CI, noload deck | schematic | met |
+| junction_forward_startup | at most 0.5 V | 0.87 V | 0.90 V | 0.80 V | CI, startup deck | schematic | missed |
+| junction_forward_steady | at most 0.5 V | 0.86 / 0.83 V | 0.86 / 0.85 V | 0.80 / 0.78 V | CI, regulation deck | schematic | missed |
+| gate_lead | at most 0.7 V | 0.59 V | 0.52 V | 0.67 V | CI, stage bench | schematic | met |
+| boost_margin | at least 0 V | 0.96 V | 0.77 V | 1.16 V | CI, stage bench | schematic | met |
+| untrimmed (stretch), trim |  |  |  |  | none | none | not built |
+| model_agreement |  |  |  |  | none | none | not built |
+| logic_bench, logic_reset |  |  |  |  | none | none | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast |  |  |  |  | none | none | not built |
 
 The three missed rows of stress and junction bias share one cause. A
 rising plate lifts its pumping node past VIN by the swing less the stage

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# post.tcl   stress and backward charge after a top-level run
+# post.tcl   figures of a top-level run from its waveform
 # ----------------------------------------------------------------------------
 #
 # Usage: tclsh benches/post.tcl startup|regulation
@@ -12,31 +12,37 @@ set deck [file join $folder run.sp]
 set raw [file join $folder wave.raw]
 set tools [file join [file dirname [file dirname [file normalize [info script]]]] tools]
 
-switch -- $bench {
-    startup {
-        # First running cycles from enable; stress over the whole run
-        set options {-first 20}
-        set window {}
-    }
-    regulation {
-        # Cycles and stress in the measurement window only: the first
-        # 0.6 us settle the precharged state of the deck
-        set window {-from 0.6u}
-        set options $window
-    }
-    default {
-        puts stderr "post: unknown bench $bench"
-        exit 2
-    }
-}
-
-cd $folder
-foreach command [list \
-        [list tclsh [file join $tools stress.tcl] $deck $raw {*}$window] \
-        [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk {*}$options]] {
+proc run {command} {
     if {[catch {exec {*}$command 2>@1} output]} {
         puts stderr $output
         exit 1
     }
     puts $output
+    return $output
+}
+
+cd $folder
+switch -- $bench {
+    startup {
+        # Settling, then the first running cycles and the stress of the
+        # whole run from 0 V
+        run [list tclsh [file join $tools vneg.tcl] startup $deck $raw]
+        run [list tclsh [file join $tools stress.tcl] $deck $raw]
+        run [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk -first 20]
+    }
+    regulation {
+        # Whole PFM periods after the precharged state has settled; stress
+        # and backward charge over the same window
+        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.15u -periods 2]]
+        if {![regexp {window_start_s (\S+)} $output -> start]} {
+            puts stderr "post: the regulation window has no start"
+            exit 1
+        }
+        run [list tclsh [file join $tools stress.tcl] $deck $raw -from $start]
+        run [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk -from $start]
+    }
+    default {
+        puts stderr "post: unknown bench $bench"
+        exit 2
+    }
 }

@@ -28,6 +28,17 @@ XCH2 X2   GND sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5 MF=16  m=16
 XCR  VNEG GND sky130_fd_pr__cap_mim_m3_1 W=30   L=30   MF=220 m=220
 
 * ----------------------------------------------------------------------------
+* Disabled state
+* ----------------------------------------------------------------------------
+
+* With the clock stopped, X1 and X2 float on junction leakage and settled at
+* +1.7 V in a start from rest, so the first cycles had a negative stage step.
+* 2 MOhm bleeders (about 350 Ohm per square at W 0.35 um) hold them at
+* ground and cost 1 and 2 uA in regulation.
+XRB1 X1 GND GND sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
+XRB2 X2 GND GND sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
+
+* ----------------------------------------------------------------------------
 * Wells of every stage
 * ----------------------------------------------------------------------------
 

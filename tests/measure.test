@@ -96,6 +96,48 @@ test backward-first-cycles {only the first cycles} -body {
     figure [tool backward $toy $raw v(ckg) v(clk) -first 2] backward_pct
 } -result 0.0000
 
+# The clock starts high, so a running first period has no CKG edge and is
+# never counted. These waveforms start idle and run five cycles.
+set lead_in {0 1 1 1 0 1 1 0}
+
+test backward-known-binary {the known case from a binary waveform} -body {
+    set raw [file join $scratch known_binary.raw]
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches 0 1 1
+    figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
+} -result 2.5000
+
+test backward-unequal-rising {backward charge growing cycle by cycle; the worst cycle counts} -body {
+    set raw [file join $scratch rising.raw]
+    waves::pump $raw $lead_in forward_first {xs2.xm5 {0.05e-12 0.1e-12 0.15e-12 0.2e-12 0.25e-12}} 0 $switches
+    figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
+} -result 2.5000
+
+test backward-unequal-falling {the same charges in the other order} -body {
+    set raw [file join $scratch falling.raw]
+    waves::pump $raw $lead_in forward_first {xs2.xm5 {0.25e-12 0.2e-12 0.15e-12 0.1e-12 0.05e-12}} 0 $switches
+    figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct
+} -result 2.5000
+
+test backward-late-cycle {backward charge only in the fifth running cycle} -body {
+    set raw [file join $scratch late.raw]
+    waves::pump $raw $lead_in forward_first {xs3.xm1 {0 0 0 0 0.3e-12}} 0 $switches
+    list [figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct] \
+        [figure [tool backward $toy $raw v(ckg) v(clk) -first 4] backward_pct]
+} -result {3.0000 0.0000}
+
+test backward-window {-from leaves out the cycles that start earlier} -body {
+    set raw [file join $scratch window.raw]
+    waves::pump $raw $lead_in forward_first {xs1.xm4 {0.4e-12 0.1e-12}} 0 $switches
+    list [figure [tool backward $toy $raw v(ckg) v(clk)] backward_pct] \
+        [figure [tool backward $toy $raw v(ckg) v(clk) -from 40n] backward_pct]
+} -result {4.0000 1.0000}
+
+test backward-ends-early {a waveform that stops before the deck's stop time fails} -body {
+    set raw [file join $scratch early.raw]
+    waves::pump $raw {1 1 1 0} forward_first {} 0 $switches
+    fails [tool backward $toy $raw v(ckg) v(clk)]
+} -result 1
+
 test backward-missing-raw {a missing waveform fails} -body {
     fails [tool backward $toy [file join $scratch none.raw] v(ckg) v(clk)]
 } -result 1
@@ -197,6 +239,34 @@ test stress-window-empty {a window that starts after the waveform ends fails} -b
     fails [tool stress [file join $cases toy_wells.cir] $raw -from 1u]
 } -result 1
 
+test stress-known-binary {the known case from a binary waveform} -body {
+    set raw [file join $scratch healthy_binary.raw]
+    waves::wells $raw $healthy 1
+    set result [tool stress [file join $cases toy_wells.cir] $raw]
+    list [figure $result stress_v] [figure $result junction_forward_v] [figure $result dnw_forward_v]
+} -result {4.0000 -0.2000 -3.3000}
+
+test stress-substrate-junction {an n+ junction 0.3 V and 1.3 V below the substrate reads forward} -body {
+    set raw [file join $scratch substrate.raw]
+    set nets [dict merge $healthy {d3 {0.0 0.0 -0.3 0.0 0.0} g3 {0.0 0.0 0.0 0.0 0.0}}]
+    waves::wells $raw $nets
+    set small [figure [tool stress [file join $cases toy_wells_substrate.cir] $raw] junction_forward_v]
+    dict set nets d3 {0.0 0.0 -1.3 0.0 0.0}
+    waves::wells $raw $nets
+    set large [figure [tool stress [file join $cases toy_wells_substrate.cir] $raw] junction_forward_v]
+    list $small $large
+} -result {0.3000 1.3000}
+
+test stress-ends-early {a waveform that stops before the deck's stop time fails} -body {
+    set raw [file join $scratch early_wells.raw]
+    set nets [dict create]
+    dict for {net values} $healthy {
+        dict set nets $net [lrange $values 0 3]
+    }
+    waves::wells $raw $nets
+    fails [tool stress [file join $cases toy_wells.cir] $raw]
+} -result 1
+
 test stress-missing-net {a terminal with no waveform fails} -body {
     set raw [file join $scratch partial.raw]
     waves::wells $raw [dict remove $healthy g2]
@@ -218,6 +288,93 @@ test stress-garbled {a header with too few variables fails} -body {
 test stress-no-wells {a netlist with no deep n-well diode fails} -body {
     set raw [file join $scratch healthy.raw]
     fails [tool stress $toy $raw]
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Regulation window and start-up
+# ----------------------------------------------------------------------------
+
+set regulation [file join $cases toy_regulation.cir]
+
+proc vneg_run {args} {
+    lassign [tool vneg {*}$args] code figures output
+    return [list $code $figures $output]
+}
+
+test regulation-known {triangle about -6.0 V over whole PFM periods} -body {
+    set raw [file join $scratch regulation.raw]
+    waves::regulation $raw 2e-6 0.0
+    set result [vneg_run regulation $regulation $raw -from 0.3u -periods 2]
+    list [expr {abs([figure $result vneg_error_pct]) < 1e-4}] [figure $result ripple_mv] [figure $result efficiency_pct]
+} -result {1 200.0000 35.9712}
+
+test regulation-known-binary {the same from a binary waveform} -body {
+    set raw [file join $scratch regulation_binary.raw]
+    waves::regulation $raw 2e-6 0.0 1
+    set result [vneg_run regulation $regulation $raw -from 0.3u -periods 2]
+    list [expr {abs([figure $result vneg_error_pct]) < 1e-4}] [figure $result ripple_mv] [figure $result efficiency_pct]
+} -result {1 200.0000 35.9712}
+
+# VNEG drifts 0.2 V more negative per microsecond. The window runs from the
+# firing at 400 ns to the one at the last point, 2000 ns, each less the
+# 0.125 ns at which the clock crosses its mid level between samples. The reservoir of 400 pF gains
+# 1/2 C (v1^2 - v0^2), which counts as output.
+test regulation-stored-energy {efficiency counts the change of stored energy} -body {
+    set raw [file join $scratch drift.raw]
+    waves::regulation $raw 2e-6 -0.2e6
+    set result [vneg_run regulation $regulation $raw -from 0.3u -periods 2]
+    set t0 [expr {400e-9 - 0.125e-9}]
+    set t1 [expr {2000e-9 - 0.125e-9}]
+    set triangle [expr {-1.0 + (200e-9 - 0.125e-9) / 50e-9 - 2.0 * (200e-9 - 0.125e-9 - 100e-9) / 50e-9}]
+    set v0 [expr {-6.0 + 0.1 * $triangle - 0.2e6 * $t0}]
+    set v1 [expr {-6.0 + 0.1 * $triangle - 0.2e6 * $t1}]
+    set load [expr {1e-3 * ($t1 - $t0) * (6.0 + 0.2e6 * ($t0 + $t1) / 2.0)}]
+    set stored [expr {0.5 * 400e-12 * ($v1 * $v1 - $v0 * $v0)}]
+    set input [expr {(3.3 * 5e-3 + 1.8 * 1e-4) * ($t1 - $t0)}]
+    list [figure $result efficiency_pct] [format %.4f [expr {100.0 * ($load + $stored) / $input}]]
+} -result {40.4506 40.4506}
+
+test regulation-too-few-periods {a window shorter than the periods asked for has no figure} -body {
+    set raw [file join $scratch regulation.raw]
+    waves::regulation $raw 2e-6 0.0
+    fails [vneg_run regulation $regulation $raw -from 1.7u -periods 2]
+} -result 1
+
+test regulation-ends-early {a waveform that stops before the deck's stop time fails} -body {
+    set raw [file join $scratch regulation_short.raw]
+    waves::regulation $raw 1.5e-6 0.0
+    fails [vneg_run regulation $regulation $raw -from 0.3u -periods 2]
+} -result 1
+
+test regulation-no-reservoir {a netlist with no reservoir fails} -body {
+    set raw [file join $scratch regulation.raw]
+    waves::regulation $raw 2e-6 0.0
+    fails [vneg_run regulation [file join $cases toy_wells.cir] $raw]
+} -result 1
+
+# Ramp to -6.0 V in 400 ns: the one-period average enters the 2 % band
+# 5 ns after the ramp ends. EN is found 0.125 ns before the ramp starts,
+# where it crosses its mid level between samples.
+test startup-ramp {settling of a ramp, one-period average} -body {
+    set raw [file join $scratch ramp.raw]
+    waves::startup $raw 2e-6 {0 0.0 400e-9 -6.0}
+    set result [vneg_run startup $regulation $raw]
+    list [figure $result startup_us] [expr {abs([figure $result vneg_error_pct]) < 1e-4}]
+} -result {0.4051 1}
+
+# Overshoot to -6.5 V at 200 ns, back to -6.0 V at 600 ns. The first entry
+# into the band is near 0.19 us; the last exit is at 516.5 ns, 516.625 ns
+# from the EN edge.
+test startup-overshoot {the last exit from the band counts, not the first entry} -body {
+    set raw [file join $scratch overshoot.raw]
+    waves::startup $raw 2e-6 {0 0.0 200e-9 -6.5 600e-9 -6.0}
+    figure [vneg_run startup $regulation $raw] startup_us
+} -result 0.5166
+
+test startup-still-moving {a run that ends before VNEG settles has no figure} -body {
+    set raw [file join $scratch moving.raw]
+    waves::startup $raw 2e-6 {0 0.0 1980e-9 -6.0}
+    fails [vneg_run startup $regulation $raw]
 } -result 1
 
 cleanupTests

@@ -14,6 +14,7 @@
 # waveform must hold each main switch's drain current and the voltages of
 # its drain and source. The netlist must give every main switch a vertical
 # NPN on each n+ terminal, or the run left out their VDDH current and fails.
+# The waveform must reach the deck's stop time.
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
@@ -40,6 +41,7 @@ proc main {deck raw ckg clk options} {
     pumpmeas::require_npns $devices $switches
 
     set header [pumpmeas::raw_header $raw]
+    pumpmeas::require_complete $header $deck
     set wanted [list [pumpmeas::normalise_vector $ckg voltage] [pumpmeas::normalise_vector $clk voltage]]
     # ngspice reports the drain current of a kit MOS as a magnitude when
     # the device runs reversed, so its direction comes from the terminals.
@@ -67,9 +69,9 @@ proc main {deck raw ckg clk options} {
     }
 
     # Cycles
-    set period [median_spacing [rising_edges $times $clock]]
+    set period [pumpmeas::median_spacing [pumpmeas::rising_edges $times $clock]]
     set starts {}
-    foreach edge [rising_edges $times $gated [levels $clock]] {
+    foreach edge [pumpmeas::rising_edges $times $gated [pumpmeas::levels $clock]] {
         if {$edge >= $from && $edge + $period <= [lindex $times end]} {
             lappend starts $edge
         }
@@ -100,45 +102,6 @@ proc main {deck raw ckg clk options} {
     puts "counted [llength $starts] running cycles of [llength $switches] main switches, period [format %.4g $period] s"
     puts "worst backward_pct at $where"
     puts [format "%sbackward_pct = %.6g" $prefix [expr {100.0 * $worst}]]
-}
-
-# Mid level of a logic waveform; fails on one that never toggles.
-proc levels {values} {
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    if {$high - $low < 0.5} {
-        pumpmeas::fail "clock swings only [format %.3g [expr {$high - $low}]] V"
-    }
-    return [expr {($high + $low) / 2.0}]
-}
-
-proc rising_edges {times values {threshold {}}} {
-    if {$threshold eq ""} {
-        set threshold [levels $values]
-    }
-    set edges {}
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$previous < $threshold && $value >= $threshold} {
-            lappend edges [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    return $edges
-}
-
-proc median_spacing {edges} {
-    if {[llength $edges] < 2} {
-        pumpmeas::fail "fewer than two clock edges"
-    }
-    set spacing {}
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        lappend spacing [expr {$b - $a}]
-    }
-    set spacing [lsort -real $spacing]
-    return [lindex $spacing [expr {[llength $spacing] / 2}]]
 }
 
 # Forward and backward charge of one linear piece from t0 to t1, split

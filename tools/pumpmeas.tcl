@@ -553,3 +553,144 @@ proc pumpmeas::raw_rows {header columns rowVar script} {
     }
     close $handle
 }
+
+# ----------------------------------------------------------------------------
+# Logic edges
+# ----------------------------------------------------------------------------
+
+# Mid level of a logic waveform; fails on one that never toggles.
+proc pumpmeas::levels {values} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    if {$high - $low < 0.5} {
+        fail "clock swings only [format %.3g [expr {$high - $low}]] V"
+    }
+    return [expr {($high + $low) / 2.0}]
+}
+
+proc pumpmeas::rising_edges {times values {threshold {}}} {
+    if {$threshold eq ""} {
+        set threshold [levels $values]
+    }
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous < $threshold && $value >= $threshold} {
+            lappend edges [expr {$previous_time + ($threshold - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $edges
+}
+
+proc pumpmeas::median_spacing {edges} {
+    if {[llength $edges] < 2} {
+        fail "fewer than two clock edges"
+    }
+    set spacing {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend spacing [expr {$b - $a}]
+    }
+    set spacing [lsort -real $spacing]
+    return [lindex $spacing [expr {[llength $spacing] / 2}]]
+}
+
+# ----------------------------------------------------------------------------
+# Run length
+# ----------------------------------------------------------------------------
+
+# Stop time of the deck's transient, from its .tran card or the tran command
+# of its control block. A stop given as $&name is resolved by ngspice from
+# the deck's .param and .csparam cards, so that it takes exactly the value
+# that the run used.
+proc pumpmeas::stop_time {deck} {
+    if {![file readable $deck]} {
+        fail "netlist $deck cannot be read"
+    }
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set stop ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.?tran\s+(\S+)\s+(\S+)} $line -> step stop]} {
+            break
+        }
+    }
+    if {$stop eq ""} {
+        fail "deck $deck has no transient analysis"
+    }
+    if {![regexp {^\$&(\w+)$} $stop -> name]} {
+        return [number $stop "stop time of $deck"]
+    }
+
+    set cards {}
+    set found 0
+    foreach line [deck_lines $deck] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend cards $line
+        } elseif {[regexp -nocase "^\\.csparam\\s+$name\\s*=" $line]} {
+            lappend cards $line
+            set found 1
+        }
+    }
+    if {!$found} {
+        fail "deck $deck sets its stop time from $name, which no .csparam card gives"
+    }
+    set folder [file join [pwd] stop.tmp.[pid]]
+    file mkdir $folder
+    set path [file join $folder stop.sp]
+    set handle [open $path w]
+    puts $handle "* stop time of $deck"
+    puts $handle [join $cards \n]
+    puts $handle ".control"
+    puts $handle "echo \"stop_time = \$&$name\""
+    puts $handle "quit"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    file delete -force $folder
+    if {$status || ![regexp {stop_time = (\S+)} $output -> value] || ![string is double -strict $value]} {
+        fail "ngspice could not evaluate the stop time $name of $deck: [string range $output 0 300]"
+    }
+    return $value
+}
+
+# Time of the last point of a raw file.
+proc pumpmeas::raw_last_time {header} {
+    set points [dict get $header points]
+    set path [dict get $header path]
+    if {$points == 0} {
+        fail "waveform $path has no points"
+    }
+    if {[dict get $header binary]} {
+        set size [expr {8 * [llength [dict get $header names]]}]
+        set handle [open $path rb]
+        seek $handle [expr {[dict get $header offset] + ($points - 1) * $size}]
+        set data [read $handle 8]
+        close $handle
+        if {[string length $data] != 8} {
+            fail "waveform $path is cut off before point [expr {$points - 1}]"
+        }
+        binary scan $data q last
+        return $last
+    }
+    set last ""
+    raw_rows $header {} row {
+        set last [lindex $row 0]
+    }
+    return $last
+}
+
+# Fails unless the waveform reaches the deck's stop time, because a run that
+# ended early holds only the part of the run that went well.
+proc pumpmeas::require_complete {header deck} {
+    set stop [stop_time $deck]
+    set last [raw_last_time $header]
+    if {$last < $stop * (1.0 - 1e-6)} {
+        fail [format "waveform [dict get $header path] ends at %.4g s, before the deck's stop time of %.4g s" $last $stop]
+    }
+    return $stop
+}

@@ -10,8 +10,10 @@
 # before a time (the settling of a precharged deck). Prints stress_v, the
 # largest voltage between two terminals of any MOS; dnw_forward_v, the
 # largest forward bias of a p-well or substrate to deep n-well junction; and
-# junction_forward_v, the largest forward bias of an n+ to p-well junction
-# inside a deep n-well. The two bias figures are negative when healthy.
+# junction_forward_v, the largest forward bias of an n+ junction of any NMOS,
+# to its p-well inside a deep n-well or to the substrate. The two bias
+# figures are negative when healthy. The waveform must reach the deck's
+# stop time.
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
@@ -56,6 +58,7 @@ proc main {deck raw options} {
 
     # Pairs to evaluate: each once, as {kind high low owner}
     set pairs [dict create]
+    set inside 0
     foreach device $mos {
         lassign $device path model drain gate source body
         set terminals [list $drain $gate $source $body]
@@ -71,11 +74,15 @@ proc main {deck raw options} {
                 }
             }
         }
-        if {[string match *nfet* $model] && [dict exists $isolated $body]} {
+        # n+ to p-well inside a deep n-well, and n+ to the substrate
+        if {[string match *nfet* $model] && ([dict exists $isolated $body] || $body in {0 gnd})} {
             foreach terminal [list $drain $source] {
                 if {$terminal ne $body && ![dict exists $pairs junction [list $body $terminal]]} {
                     dict set pairs junction [list $body $terminal] $path
                 }
+            }
+            if {$body ni {0 gnd}} {
+                incr inside
             }
         }
     }
@@ -83,12 +90,13 @@ proc main {deck raw options} {
         lassign $well path anode cathode
         dict set pairs dnw [list $anode $cathode] $path
     }
-    if {![dict exists $pairs junction]} {
+    if {$inside == 0} {
         pumpmeas::fail "netlist $deck: no NMOS sits in a p-well with a deep n-well diode"
     }
 
     # Check every vector before ngspice reads them
     set header [pumpmeas::raw_header $raw]
+    pumpmeas::require_complete $header $deck
     set nets {}
     dict for {kind entries} $pairs {
         foreach key [dict keys $entries] {

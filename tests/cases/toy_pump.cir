@@ -61,4 +61,7 @@ Xs3 x2 vneg s3n1 s3n2 s3g1 s3g2 pa pb aa ab vddh toy_stage
 XCH1 x1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 XCH2 0 x2 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 XCR vneg 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=110 m=110
+.control
+tran 0.25n 150n
+.endc
 .end

@@ -4,9 +4,9 @@
 
 namespace eval waves {}
 
-# Writes an ASCII raw file. Vectors: list of {name type values}; the first
-# must be time.
-proc waves::write_raw {path vectors} {
+# Writes a raw file, ASCII or binary as ngspice does. Vectors: list of
+# {name type values}; the first must be time.
+proc waves::write_raw {path vectors {binary 0}} {
     set points [llength [lindex $vectors 0 2]]
     set handle [open $path w]
     puts $handle "Title: * synthetic test waveform"
@@ -21,6 +21,17 @@ proc waves::write_raw {path vectors} {
         lassign $vector name type
         puts $handle "\t$index\t$name\t$type"
         incr index
+    }
+    if {$binary} {
+        puts $handle "Binary:"
+        fconfigure $handle -translation binary
+        for {set p 0} {$p < $points} {incr p} {
+            foreach vector $vectors {
+                puts -nonewline $handle [binary format q [lindex $vector 2 $p]]
+            }
+        }
+        close $handle
+        return
     }
     puts $handle "Values:"
     for {set p 0} {$p < $points} {incr p} {
@@ -54,17 +65,18 @@ proc waves::triangle {time start width charge} {
 # flows, and falls while backward charge flows.
 #   running    list of 0/1 per period (CKG pulses where 1)
 #   order      forward_first or backward_first
-#   backward   dict switch path -> backward charge per running cycle
+#   backward   dict switch path -> backward charge of each running cycle,
+#              one value for every cycle or a list by running cycle
 #   idle       backward charge of every switch in idle periods
 #   switches   list of the main switch paths
 #   negate     1 turns every direction round
 #   current_sign  -1 writes the magnitudes negative
-proc waves::pump {path running order backward idle switches {negate 0} {current_sign 1}} {
+proc waves::pump {path running order backward idle switches {negate 0} {current_sign 1} {binary 0}} {
     set period 25e-9
     set step 0.25e-9
     set forward 10e-12
     set ranks {0 0 s1n1 1 s1n2 1 x1 2 s2n1 3 s2n2 3 x2 4 s3n1 5 s3n2 5 vneg 6}
-    set points [expr {int([llength $running] * $period / $step) + 1}]
+    set points [expr {round([llength $running] * $period / $step) + 1}]
     set times {}
     set clock {}
     set gated {}
@@ -103,7 +115,15 @@ proc waves::pump {path running order backward idle switches {negate 0} {current_
             set start [expr {$cycle * $period}]
             set current 0.0
             if {[lindex $running $cycle] == 1} {
-                set extra [expr {[dict exists $backward $switch] ? [dict get $backward $switch] : 0.0}]
+                set extra 0.0
+                if {[dict exists $backward $switch]} {
+                    set charges [dict get $backward $switch]
+                    set nth [llength [lsearch -all [lrange $running 0 [expr {$cycle - 1}]] 1]]
+                    set extra [expr {[llength $charges] == 1 ? $charges : [lindex [list {*}$charges 0.0] $nth]}]
+                    if {$extra eq ""} {
+                        set extra 0.0
+                    }
+                }
                 if {$order eq "forward_first"} {
                     set current [expr {[triangle $time [expr {$start + 2e-9}] 5e-9 $forward] + [triangle $time [expr {$start + 15e-9}] 1e-9 $extra]}]
                 } else {
@@ -116,7 +136,7 @@ proc waves::pump {path running order backward idle switches {negate 0} {current_
         }
         lappend vectors [list "i(@m.$switch.msky130_fd_pr__nfet_g5v0d10v5\[id\])" current $values]
     }
-    write_raw $path $vectors
+    write_raw $path $vectors $binary
 }
 
 # Main switches of toy_pump.cir.
@@ -131,7 +151,7 @@ proc waves::toy_switches {} {
 }
 
 # Well test waveform: dict net -> list of values on a 1 ns grid.
-proc waves::wells {path nets} {
+proc waves::wells {path nets {binary 0}} {
     set points [llength [lindex [dict values $nets] 0]]
     set times {}
     for {set p 0} {$p < $points} {incr p} {
@@ -141,5 +161,75 @@ proc waves::wells {path nets} {
     dict for {net values} $nets {
         lappend vectors [list v($net) voltage $values]
     }
-    write_raw $path $vectors
+    write_raw $path $vectors $binary
+}
+
+# Regulation test waveform on a 0.25 ns grid. The clock runs at 40 MHz and
+# CKG pulses in the first period of every eight (a 200 ns PFM period). VNEG
+# is a triangle of 0.1 V amplitude about -6.0 V, lowest at each firing, with
+# a linear drift of drift V/s. VDDH 3.3 V draws 5 mA, VDDL 1.8 V 0.1 mA, and
+# the load draws 1 mA.
+proc waves::regulation {path length drift {binary 0}} {
+    set step 0.25e-9
+    set points [expr {round($length / $step) + 1}]
+    set columns {time v(clk) v(xdut.ckg) v(vneg) v(vddh) v(vddl) i(vvddh) i(vvddl) i(vload)}
+    foreach name $columns {
+        set values($name) {}
+    }
+    for {set p 0} {$p < $points} {incr p} {
+        set time [expr {$p * $step}]
+        set cycle [expr {int($time / 25e-9 + 1e-9)}]
+        set clock [expr {$time - $cycle * 25e-9 < 12.5e-9 - 1e-15 ? 1.8 : 0.0}]
+        set phase [expr {fmod($time + 1e-15, 200e-9)}]
+        set triangle [expr {$phase < 100e-9 ? -1.0 + $phase / 50e-9 : 3.0 - $phase / 50e-9}]
+        lappend values(time) $time
+        lappend values(v(clk)) $clock
+        lappend values(v(xdut.ckg)) [expr {$cycle % 8 == 0 ? $clock : 0.0}]
+        lappend values(v(vneg)) [expr {-6.0 + 0.1 * $triangle + $drift * $time}]
+        lappend values(v(vddh)) 3.3
+        lappend values(v(vddl)) 1.8
+        lappend values(i(vvddh)) -5e-3
+        lappend values(i(vvddl)) -1e-4
+        lappend values(i(vload)) -1e-3
+    }
+    set vectors {}
+    foreach name $columns {
+        set type [expr {$name eq "time" ? "time" : ([string match i(* $name] ? "current" : "voltage")}]
+        lappend vectors [list $name $type $values($name)]
+    }
+    write_raw $path $vectors $binary
+}
+
+# Start-up test waveform on a 0.25 ns grid: EN rises at 20 ns and VNEG
+# follows the piecewise-linear shape given as {time-after-enable volts ...}.
+proc waves::startup {path length shape} {
+    set step 0.25e-9
+    set points [expr {round($length / $step) + 1}]
+    set vectors {}
+    set times {}
+    set clock {}
+    set enable {}
+    set vneg {}
+    for {set p 0} {$p < $points} {incr p} {
+        set time [expr {$p * $step}]
+        set cycle [expr {int($time / 25e-9 + 1e-9)}]
+        lappend times $time
+        lappend clock [expr {$time - $cycle * 25e-9 < 12.5e-9 - 1e-15 ? 1.8 : 0.0}]
+        lappend enable [expr {$time >= 20e-9 ? 1.8 : 0.0}]
+        set after [expr {$time - 20e-9}]
+        set value 0.0
+        foreach {t0 v0} [lrange $shape 0 end-2] {t1 v1} [lrange $shape 2 end] {
+            if {$t1 eq ""} {
+                break
+            }
+            if {$after >= $t0 && $after <= $t1} {
+                set value [expr {$v0 + ($v1 - $v0) * ($after - $t0) / ($t1 - $t0)}]
+            }
+        }
+        if {$after > [lindex $shape end-1]} {
+            set value [lindex $shape end]
+        }
+        lappend vneg $value
+    }
+    write_raw $path [list [list time time $times] [list v(clk) voltage $clock] [list v(en) voltage $enable] [list v(vneg) voltage $vneg]]
 }

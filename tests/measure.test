@@ -138,6 +138,12 @@ test backward-ends-early {a waveform that stops before the deck's stop time fail
     fails [tool backward $toy $raw v(ckg) v(clk)]
 } -result 1
 
+test backward-mim-units {C_P drawn as separate MIM units, as extraction gives it} -body {
+    set raw [file join $scratch known.raw]
+    waves::pump $raw $running forward_first {xs2.xm5 0.25e-12} 0 $switches
+    figure [tool backward [file join $cases toy_pump_units.cir] $raw v(ckg) v(clk)] backward_pct
+} -result 2.5000
+
 test backward-missing-raw {a missing waveform fails} -body {
     fails [tool backward $toy [file join $scratch none.raw] v(ckg) v(clk)]
 } -result 1

@@ -238,18 +238,27 @@ proc pumpmeas::mos_current {path model} {
 # order, counted from ground.
 # Result: list of {path model node chain role} with role input or output.
 proc pumpmeas::main_switches {devices {large 5e-12}} {
-    set coupled [dict create]
-    set grounded [dict create]
+    # An extracted stage gives each MIM unit as its own device, so units
+    # between the same two nets are added up first.
+    set pairs [dict create]
     foreach device $devices {
         lassign $device kind path model nets params
-        if {$kind ne "mim"} {
-            continue
+        if {$kind eq "mim"} {
+            set key [lsort [lmap node $nets {canonical $node}]]
+            set value [mim_farads $device]
+            if {[dict exists $pairs $key]} {
+                set value [expr {$value + [dict get $pairs $key]}]
+            }
+            dict set pairs $key $value
         }
-        set value [mim_farads $device]
+    }
+    set coupled [dict create]
+    set grounded [dict create]
+    dict for {key value} $pairs {
         if {$value < $large} {
             continue
         }
-        lassign $nets top bottom
+        lassign $key top bottom
         foreach {net other} [list $top $bottom $bottom $top] {
             if {$other in {0 gnd}} {
                 dict incr grounded $net

@@ -13,12 +13,13 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches startup test measure-test signoff clean
+.PHONY: all netlists rtl benches layout startup test measure-test signoff clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
 rtl: $(BUILD)/rtl/pump_ctrl.spice
 benches: $(BUILD)/benches/saves.spice
+layout: $(BUILD)/layout/pump_stage.gds
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -40,6 +41,20 @@ $(BUILD)/rtl/pump_ctrl.json: rtl/pump_ctrl.sv flow/synth.tcl
 
 $(BUILD)/rtl/pump_ctrl.spice: $(BUILD)/rtl/pump_ctrl.json flow/to_spice.tcl
 	tclsh flow/to_spice.tcl $< $(KIT_SPICE) $@
+
+# ----------------------------------------------------------------------------
+# Drawn pump stage
+# ----------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+# The script writes the GDS and the .mag views into build/layout.
+$(BUILD)/layout/pump_stage.gds: layout/pump_stage.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+doc/pump_stage_layout.png: $(BUILD)/layout/pump_stage.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # ----------------------------------------------------------------------------
 # Bench support

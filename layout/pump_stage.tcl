@@ -285,7 +285,14 @@ foreach {branch sx node gate plate aux} {
     set cx [expr {$sx * ($cap_gap / 2.0) - ($sx < 0 ? $bx2 : $bx1)}]
     lassign [device sky130_fd_pr__cap_mim_m3_1 $cx 112 {*}$args] name def bx1 by1 bx2 by2
     rect m3 $bx1 $by1 $bx2 $by2
-    rect m4 [expr {$bx1 + 0.4}] [expr {$by1 - 3.0}] [expr {$bx2 - 0.4}] [expr {$by1 + 0.4}]
+    rect m4 [expr {$bx1 + 0.4}] [expr {$by1 - 3.0}] [expr {$bx2 - 0.4}] [expr {$by1 + 0.1}]
+
+    # Teeth fill each column's foot up to its plate. The generator joins the
+    # bottom row with a thin strip only, which leaves notches under met4.5a.
+    for {set k 0} {$k < $pump_columns} {incr k} {
+        set tx [expr {$bx1 + 0.395 + $k * ($pump_unit + 3.06)}]
+        rect m4 $tx $by1 [expr {$tx + $pump_unit - 0.39}] [expr {$by1 + 1.3}]
+    }
     foreach c {15 35 55} {
         set xc [expr {$sx * $c}]
         rect m4 [expr {$xc - 3}] [lindex $band(N) 0] [expr {$xc + 3}] [expr {$by1 - 2.0}]

@@ -3,6 +3,10 @@
 * ----------------------------------------------------------------------------
 
 .include trim.spice
+.include ../spice/drawdownpump.spice
+.include ../spice/regulator.spice
+.include ../spice/clocking.spice
+.include ../spice/pump_core.spice
 
 * Bench defaults for hand runs; signoff's corner values come later and win.
 .param vdd = 3.3 vddl = 1.8 rload = 6k t_enable = 20n

@@ -2,6 +2,9 @@
 * pump_harness.spice   clocking and pump core with every period running
 * ----------------------------------------------------------------------------
 
+.include ../spice/clocking.spice
+.include ../spice/pump_core.spice
+
 .param vdd = 3.3 vddl = 1.8
 
 Vvddh   vddh_source  0  {vdd}

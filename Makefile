@@ -13,7 +13,7 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches layout startup test measure-test signoff clean
+.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -76,7 +76,7 @@ $(BUILD)/benches/saves.spice: $(BUILD)/benches/dut.cir tools/saves.tcl tools/pum
 # Runs
 # ----------------------------------------------------------------------------
 
-startup: netlists rtl benches
+startup: netlists rtl benches layout
 	signoff sim $(CONFIG) startup --corner tt
 
 measure-test:
@@ -85,8 +85,11 @@ measure-test:
 	@awk '/Total/ { print "measure-test: " $$5 " passed, " $$9 " failed"; bad = $$9 } \
 	     END { exit (NR == 0 || bad == "" || bad > 0) }' $(BUILD)/measure-test.log
 
-signoff: netlists rtl benches
+signoff: netlists rtl benches layout
 	signoff run $(CONFIG)
+
+signoff-stage: netlists layout
+	signoff run signoff/pump_stage.toml
 
 test: netlists rtl benches measure-test signoff
 

@@ -6,21 +6,22 @@
 set main_w        150     ;# MN1 to MN6 total width (um)
 set main_nf       6
 set main_l        0.5
-set body_w        10      ;# body switches
+set body_w        10      ;# body switches, one finger
 set body_l        0.5
 set pump_unit     29.5    ;# C_P unit side (um)
 set pump_columns  4
 set pump_rows     4
 set aux_unit      30      ;# C_aux, one unit
 
-# Floorplan
-set tub_pitch     25.5    ;# deep n-well 6.3 um apart
+# Wiring and spacing (um)
+set lead_w        2.0     ;# m2 source and drain collectors
+set dnw_space     6.3     ;# between deep n-wells
 set cap_gap       3.0     ;# between the two C_P arrays
+set out           build/layout
 
 # The generator centres a device on its bounding box. With the gate contact
 # drawn at the top only, the diffusion then sits this far below the origin.
 set contact_shift 0.155
-set out           build/layout
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -98,23 +99,45 @@ file mkdir $out
 cd $out
 snap internal
 load pump_stage
-cellname rename pump_stage pump_stage
+cellname delete (UNNAMED)
 
-set finger_w    [expr {double($main_w) / $main_nf}]
-set pitch_main  [expr {$main_l + 0.29}]
-set pitch_body  [expr {$body_l + 0.29}]
+# ----------------------------------------------------------------------------
+# Tub outline, shared by all six tubs
+# ----------------------------------------------------------------------------
+
+set finger_w      [expr {double($main_w) / $main_nf}]
+set pitch_main    [expr {$main_l + 0.29}]
+set pitch_body    [expr {$body_l + 0.29}]
+set half          [expr {$finger_w / 2.0}]
+
+set edge          [expr {$main_nf / 2.0 * $pitch_main + 0.3}]
+set collector_in  [expr {$edge + 0.5}]
+set collector_out [expr {$collector_in + $lead_w}]
+set switch_y      [expr {-$half - 2.0 - $body_w / 2.0}]
+set switch_bottom [expr {$switch_y - $body_w / 2.0}]
+
+# p+ ring inside, then n-well ring, then deep n-well edge 0.4 inside the
+# n-well's outer edge
+set ring_x        [expr {$collector_out + 0.8}]
+set ring_bottom   [expr {$switch_bottom - 3.3}]
+set ring_top      [expr {$half + 1.5}]
+set well_x        [expr {$ring_x + 1.4}]
+set well_bottom   [expr {$ring_bottom - 1.4}]
+set well_top      [expr {$ring_top + 1.4}]
+set tub_half      [expr {$well_x + 2.6}]
+set tub_bottom    [expr {$well_bottom - 2.6}]
+set tub_top       [expr {$well_top + 2.6}]
+set tub_pitch     [expr {2.0 * ($tub_half - 0.4) + $dnw_space}]
 
 # ----------------------------------------------------------------------------
 # Channel above the tubs: m3 bands, bottom and top
 # ----------------------------------------------------------------------------
 
-set band(VOUT) {20 24}
-set band(VIN)  {25 29}
-set band(N)    {30 34}
-set band(G)    {35 37}
-set band(X1)   {38 40}
-set band(X2)   {41 43}
-set lead_top   43
+set channel [expr {$tub_top + 2.0}]
+foreach {name low high} {VOUT 0 4  VIN 5 9  N 10 14  G 15 17  X1 18 20  X2 21 23} {
+    set band($name) [list [expr {$channel + $low}] [expr {$channel + $high}]]
+}
+set lead_top [lindex $band(X2) 1]
 
 # Lead from y0 up to the channel, m2, with via2 onto each named band
 proc lead {x1 x2 y0 bands} {
@@ -130,13 +153,16 @@ proc lead {x1 x2 y0 bands} {
 # One tub: main NMOS, two body switches, p+ ring, n-well ring, deep n-well
 # ----------------------------------------------------------------------------
 
-# sx mirrors the tub about its own centre. Nets: drain, gate, source leads get
-# the channel bands named in the lists; body labels the p+ ring.
+# The tub is mirrored about its centre when sx is -1. Each lead gets a via2
+# onto the channel bands in its list, and the body name labels the p+ ring.
 proc tub {cx sx drain_bands gate_bands source_bands body} {
-    global main_nf main_l body_w body_l finger_w pitch_main pitch_body contact_shift
-
-    set half  [expr {$finger_w / 2.0}]
-    set X     [list apply {{cx sx x} {expr {$cx + $sx * $x}}} $cx $sx]
+    foreach name {main_nf main_l body_w body_l finger_w pitch_main pitch_body
+            contact_shift half edge collector_in collector_out switch_y
+            switch_bottom ring_x ring_bottom ring_top well_x well_bottom
+            well_top tub_half tub_bottom tub_top} {
+        upvar #0 $name $name
+    }
+    set X [list apply {{cx sx x} {expr {$cx + $sx * $x}}} $cx $sx]
 
     device sky130_fd_pr__nfet_g5v0d10v5 $cx $contact_shift w $finger_w l $main_l \
         nf $main_nf guard 0 topc 1 botc 0
@@ -149,7 +175,6 @@ proc tub {cx sx drain_bands gate_bands source_bands body} {
         rect m1 [{*}$X [expr {$x - 0.16}]] [expr {-$half}] \
             [{*}$X [expr {$x + 0.16}]] $half
     }
-    set edge [expr {[lindex $stripes end] + 0.3}]
 
     # gate bar over the top poly contacts
     set gate_x [expr {($main_nf - 1) / 2.0 * $pitch_main + 0.23}]
@@ -160,11 +185,8 @@ proc tub {cx sx drain_bands gate_bands source_bands body} {
     cut via1 [{*}$X -$gate_x] $g0 [{*}$X $gate_x] $g1 0.06
 
     # comb of m2 bars, even bars to the source collector
-    set collector_in  3.2
-    set collector_out 5.2
     set bars 6
-    set top [expr {$half - 0.3}]
-    set bar_pitch [expr {($top + $half) / $bars}]
+    set bar_pitch [expr {(2.0 * $half - 0.3) / $bars}]
     for {set k 0} {$k < $bars} {incr k} {
         set y1 [expr {-$half + $k * $bar_pitch}]
         set y2 [expr {$y1 + $bar_pitch - 0.5}]
@@ -181,72 +203,73 @@ proc tub {cx sx drain_bands gate_bands source_bands body} {
         }
     }
 
-    # body switches below: the left one is gated by the source, the right
+    # body switches below, the left one gated by the source and the right
     # one by the drain
-    set ysw [expr {-$half - 2.0 - $body_w / 2.0}]
-    set bhalf [expr {$body_w / 2.0}]
     set xsw 1.6
     foreach side {-1 1} {
         device sky130_fd_pr__nfet_g5v0d10v5 [{*}$X [expr {$side * $xsw}]] \
-            [expr {$ysw + $contact_shift}] \
+            [expr {$switch_y + $contact_shift}] \
             w $body_w l $body_l nf 1 guard 0 topc 1 botc 0
         foreach s {-1 1} {
             set x [expr {$side * $xsw + $s * $pitch_body / 2.0}]
-            rect m1 [{*}$X [expr {$x - 0.16}]] [expr {$ysw - $bhalf}] \
-                [{*}$X [expr {$x + 0.16}]] [expr {$ysw + $bhalf}]
+            rect m1 [{*}$X [expr {$x - 0.16}]] $switch_bottom \
+                [{*}$X [expr {$x + 0.16}]] [expr {$switch_bottom + $body_w}]
         }
-        # gate to its collector
-        set p0 [expr {$ysw + $bhalf + 0.16}]
-        set p1 [expr {$ysw + $bhalf + 0.75}]
-        set pad [expr {$side * $xsw - $side * 0.23}]
-        rect m1 [{*}$X $pad] $p0 [{*}$X [expr {$side * 5.0}]] $p1
-        cut via1 [{*}$X [expr {$side * 4.9}]] $p0 [{*}$X [expr {$side * 3.5}]] $p1 0.03
+        set p0 [expr {$switch_bottom + $body_w + 0.16}]
+        set p1 [expr {$p0 + 0.59}]
+        set pad [expr {$side * ($xsw - 0.23)}]
+        rect m1 [{*}$X $pad] $p0 [{*}$X [expr {$side * ($collector_out - 0.2)}]] $p1
+        cut via1 [{*}$X [expr {$side * ($collector_out - 0.3)}]] $p0 \
+            [{*}$X [expr {$side * ($collector_in + 0.3)}]] $p1 0.03
     }
     set inner [expr {$xsw - $pitch_body / 2.0}]
     set outer [expr {$xsw + $pitch_body / 2.0}]
-    set bottom [expr {$ysw - $bhalf}]
 
     # left inner stripe to the drain bus, right inner stripe to the source bus
-    set drain_bus  {-25.6 -25.0}
-    set source_bus {-26.8 -26.2}
-    rect m1 [{*}$X [expr {-$inner - 0.2}]] $bottom [{*}$X [expr {-$inner + 0.2}]] [lindex $drain_bus 0]
-    rect m2 [{*}$X [expr {-$inner - 0.3}]] [lindex $drain_bus 0] [{*}$X $collector_out] [lindex $drain_bus 1]
-    cut via1 [{*}$X [expr {-$inner - 0.2}]] [lindex $drain_bus 0] [{*}$X [expr {-$inner + 0.2}]] [lindex $drain_bus 1] 0.03
-    rect m1 [{*}$X [expr {$inner - 0.2}]] $bottom [{*}$X [expr {$inner + 0.2}]] [lindex $source_bus 0]
-    rect m2 [{*}$X -$collector_out] [lindex $source_bus 0] [{*}$X [expr {$inner + 0.3}]] [lindex $source_bus 1]
-    cut via1 [{*}$X [expr {$inner - 0.2}]] [lindex $source_bus 0] [{*}$X [expr {$inner + 0.2}]] [lindex $source_bus 1] 0.03
+    set drain_bus  [list [expr {$switch_bottom - 1.1}] [expr {$switch_bottom - 0.5}]]
+    set source_bus [list [expr {$switch_bottom - 2.3}] [expr {$switch_bottom - 1.7}]]
+    lassign $drain_bus d1 d2
+    lassign $source_bus s1 s2
+    rect m1 [{*}$X [expr {-$inner - 0.2}]] $switch_bottom [{*}$X [expr {-$inner + 0.2}]] $d1
+    rect m2 [{*}$X [expr {-$inner - 0.3}]] $d1 [{*}$X $collector_out] $d2
+    cut via1 [{*}$X [expr {-$inner - 0.2}]] $d1 [{*}$X [expr {-$inner + 0.2}]] $d2 0.03
+    rect m1 [{*}$X [expr {$inner - 0.2}]] $switch_bottom [{*}$X [expr {$inner + 0.2}]] $s1
+    rect m2 [{*}$X -$collector_out] $s1 [{*}$X [expr {$inner + 0.3}]] $s2
+    cut via1 [{*}$X [expr {$inner - 0.2}]] $s1 [{*}$X [expr {$inner + 0.2}]] $s2 0.03
 
     # outer stripes to the p+ ring
-    set ring_in {-6.0 -27.8 6.0 14.0}
     foreach s {-1 1} {
-        rect m1 [{*}$X [expr {$s * $outer - 0.2}]] $bottom [{*}$X [expr {$s * $outer + 0.2}]] [lindex $ring_in 1]
+        rect m1 [{*}$X [expr {$s * $outer - 0.2}]] $switch_bottom \
+            [{*}$X [expr {$s * $outer + 0.2}]] $ring_bottom
     }
 
     # collectors and leads
-    lead [{*}$X -$collector_out] [{*}$X -$collector_in] [lindex $source_bus 0] $source_bands
-    lead [{*}$X $collector_in] [{*}$X $collector_out] [lindex $drain_bus 0] $drain_bands
+    lead [{*}$X -$collector_out] [{*}$X -$collector_in] $s1 $source_bands
+    lead [{*}$X $collector_in] [{*}$X $collector_out] $d1 $drain_bands
     lead [{*}$X -1.0] [{*}$X 1.0] $g0 $gate_bands
 
-    # p+ ring on the body, n-well ring with n+ tap on the deep n-well
-    lassign $ring_in rx1 ry1 rx2 ry2
-    ring mvpsd mvpsc [expr {$cx + $rx1}] $ry1 [expr {$cx + $rx2}] $ry2 0.8
-    pin $body m1 [expr {$cx + $rx1 - 0.8}] 0 [expr {$cx + $rx1}] 0.8
+    # p+ ring on the body
+    ring mvpsd mvpsc [expr {$cx - $ring_x}] $ring_bottom [expr {$cx + $ring_x}] $ring_top 0.8
+    pin $body m1 [expr {$cx - $ring_x - 0.8}] 0 [expr {$cx - $ring_x}] 0.8
 
-    rect nwell [expr {$cx - 10.0}] -31.8 [expr {$cx + 10.0}] -29.2
-    rect nwell [expr {$cx - 10.0}] 15.4 [expr {$cx + 10.0}] 18.0
-    rect nwell [expr {$cx - 10.0}] -29.2 [expr {$cx - 7.4}] 15.4
-    rect nwell [expr {$cx + 7.4}] -29.2 [expr {$cx + 10.0}] 15.4
-    ring mvnsd mvnsc [expr {$cx - 8.1}] -29.9 [expr {$cx + 8.1}] 16.1 1.2
-    rect dnwell [expr {$cx - 9.6}] -31.4 [expr {$cx + 9.6}] 17.6
+    # n-well ring with n+ tap, on the deep n-well
+    rect nwell [expr {$cx - $tub_half}] $tub_bottom [expr {$cx + $tub_half}] $well_bottom
+    rect nwell [expr {$cx - $tub_half}] $well_top [expr {$cx + $tub_half}] $tub_top
+    rect nwell [expr {$cx - $tub_half}] $well_bottom [expr {$cx - $well_x}] $well_top
+    rect nwell [expr {$cx + $well_x}] $well_bottom [expr {$cx + $tub_half}] $well_top
+    ring mvnsd mvnsc [expr {$cx - $well_x - 0.7}] [expr {$well_bottom - 0.7}] \
+        [expr {$cx + $well_x + 0.7}] [expr {$well_top + 0.7}] 1.2
+    rect dnwell [expr {$cx - $tub_half + 0.4}] [expr {$tub_bottom + 0.4}] \
+        [expr {$cx + $tub_half - 0.4}] [expr {$tub_top - 0.4}]
 }
 
 # ----------------------------------------------------------------------------
 # Tubs, branch A at left and branch B mirrored at right
 # ----------------------------------------------------------------------------
 
-foreach {branch sx node other gate body_out body_in body_clamp} {
-    A -1 N1 N2 G1 BO1 BI1 BC1
-    B  1 N2 N1 G2 BO2 BI2 BC2
+foreach {branch sx body_out body_in body_clamp} {
+    A -1 BO1 BI1 BC1
+    B  1 BO2 BI2 BC2
 } {
     set x0 [expr {$sx * $tub_pitch / 2.0}]
     set x1 [expr {$x0 + $sx * $tub_pitch}]
@@ -266,7 +289,7 @@ foreach {branch sx node other gate body_out body_in body_clamp} {
 # Capacitors and channel bands
 # ----------------------------------------------------------------------------
 
-set tub_edge [expr {2.5 * $tub_pitch + 10.0}]
+set tub_edge [expr {2.5 * $tub_pitch + $tub_half}]
 
 foreach {branch sx node gate plate aux} {
     A -1 N1 G1 PA AA
@@ -277,30 +300,34 @@ foreach {branch sx node gate plate aux} {
     set x1 [expr {$x0 + $sx * $tub_pitch}]
     set x2 [expr {$x1 + $sx * $tub_pitch}]
 
-    # C_P: the node on the top plate, the plate on the m3 bottom plate
+    # C_P: the node on the top plate, the plate on the m3 bottom plate.
+    # A first placement at the origin gives the array's size.
     set args [list w $pump_unit l $pump_unit nx $pump_columns ny $pump_rows \
         bconnect 0 tconnect 1]
-    lassign [device sky130_fd_pr__cap_mim_m3_1 0 112 {*}$args] name def bx1 by1 bx2 by2
+    lassign [device sky130_fd_pr__cap_mim_m3_1 0 0 {*}$args] name def bx1 by1 bx2 by2
     remove $name
     set cx [expr {$sx * ($cap_gap / 2.0) - ($sx < 0 ? $bx2 : $bx1)}]
-    lassign [device sky130_fd_pr__cap_mim_m3_1 $cx 112 {*}$args] name def bx1 by1 bx2 by2
+    set cy [expr {$lead_top + 6.8 - $by1}]
+    lassign [device sky130_fd_pr__cap_mim_m3_1 $cx $cy {*}$args] name def bx1 by1 bx2 by2
     rect m3 $bx1 $by1 $bx2 $by2
-    rect m4 [expr {$bx1 + 0.4}] [expr {$by1 - 3.0}] [expr {$bx2 - 0.4}] [expr {$by1 + 0.1}]
 
     # Teeth fill each column's foot up to its plate. The generator joins the
     # bottom row with a thin strip only, which leaves notches under met4.5a.
+    rect m4 [expr {$bx1 + 0.4}] [expr {$by1 - 3.0}] [expr {$bx2 - 0.4}] [expr {$by1 + 0.1}]
     for {set k 0} {$k < $pump_columns} {incr k} {
         set tx [expr {$bx1 + 0.395 + $k * ($pump_unit + 3.06)}]
         rect m4 $tx $by1 [expr {$tx + $pump_unit - 0.39}] [expr {$by1 + 1.3}]
     }
-    foreach c {15 35 55} {
-        set xc [expr {$sx * $c}]
+
+    # node straps down to the N band
+    foreach share {0.2 0.47 0.74} {
+        set xc [expr {$sx * $share * $tub_edge}]
         rect m4 [expr {$xc - 3}] [lindex $band(N) 0] [expr {$xc + 3}] [expr {$by1 - 2.0}]
-        cut via3 [expr {$xc - 3}] {*}[lindex $band(N) 0] [expr {$xc + 3}] [lindex $band(N) 1] 0.15
+        cut via3 [expr {$xc - 3}] [lindex $band(N) 0] [expr {$xc + 3}] [lindex $band(N) 1] 0.15
     }
     set outer [expr {$sx < 0 ? $bx1 : $bx2}]
-    rect m3 $outer 106 [expr {$outer + $sx * 4.0}] 118
-    pin $plate m3 $outer 106 [expr {$outer + $sx * 4.0}] 118
+    rect m3 $outer [expr {$cy - 6}] [expr {$outer + $sx * 4.0}] [expr {$cy + 6}]
+    pin $plate m3 $outer [expr {$cy - 6}] [expr {$outer + $sx * 4.0}] [expr {$cy + 6}]
 
     # C_aux: the gate on the top plate
     set ax [expr {$sx * ($tub_edge + 20.0)}]
@@ -312,13 +339,16 @@ foreach {branch sx node gate plate aux} {
     rect m3 $aouter -3 [expr {$aouter + $sx * 4.0}] 3
     pin $aux m3 $aouter -3 [expr {$aouter + $sx * 4.0}] 3
 
-    # bands of this branch
-    rect m3 [expr {$x0 + $m * 5.2}] {*}[lindex $band(N) 0] [expr {$x2 - $m * 5.2}] [lindex $band(N) 1]
-    pin $node m3 [expr {$x1 - 2}] {*}[lindex $band(N) 0] [expr {$x1 + 2}] [lindex $band(N) 1]
-    rect m3 [expr {$x1 + $m * 1.0}] [lindex $band(G) 0] [expr {$ax + $sx * 3.0}] [lindex $band(G) 1]
-    pin $gate m3 [expr {$x2 - 1}] [lindex $band(G) 0] [expr {$x2 + 1}] [lindex $band(G) 1]
-    set cross [expr {$branch eq "A" ? "X1" : "X2"}]
-    rect m3 [expr {$x0 + $m * 3.2}] [lindex $band($cross) 0] [expr {-$x0 - $sx * 1.0}] [lindex $band($cross) 1]
+    # Bands of this branch. The cross band carries the node to the far
+    # branch's output switch gate.
+    lassign $band(N) n1 n2
+    rect m3 [expr {$x0 + $m * $collector_out}] $n1 [expr {$x2 - $m * $collector_out}] $n2
+    pin $node m3 [expr {$x1 - 2}] $n1 [expr {$x1 + 2}] $n2
+    lassign $band(G) g1 g2
+    rect m3 [expr {$x1 + $m * 1.0}] $g1 [expr {$ax + $sx * 3.0}] $g2
+    pin $gate m3 [expr {$x2 - 1}] $g1 [expr {$x2 + 1}] $g2
+    lassign $band([expr {$branch eq "A" ? "X1" : "X2"}]) c1 c2
+    rect m3 [expr {$x0 + $m * $collector_in}] $c1 [expr {-$x0 - $sx * 1.0}] $c2
 }
 
 foreach net {VOUT VIN} {
@@ -328,9 +358,11 @@ foreach net {VOUT VIN} {
 }
 
 # deep n-well rings joined along the bottom
-set dnw_end [expr {$tub_edge - 0.7}]
-rect m1 -$dnw_end -31.1 $dnw_end -29.9
-pin DNW m1 -2 -31.1 2 -29.9
+set dnw_end [expr {$tub_edge - $tub_half + $well_x + 1.9}]
+set dnw_y1  [expr {$well_bottom - 1.9}]
+set dnw_y2  [expr {$well_bottom - 0.7}]
+rect m1 -$dnw_end $dnw_y1 $dnw_end $dnw_y2
+pin DNW m1 -2 $dnw_y1 2 $dnw_y2
 
 # ----------------------------------------------------------------------------
 # Substrate ring and output

@@ -13,12 +13,13 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches startup test measure-test signoff clean
+.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
 rtl: $(BUILD)/rtl/pump_ctrl.spice
 benches: $(BUILD)/benches/saves.spice
+layout: $(BUILD)/layout/pump_stage.gds
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -42,6 +43,20 @@ $(BUILD)/rtl/pump_ctrl.spice: $(BUILD)/rtl/pump_ctrl.json flow/to_spice.tcl
 	tclsh flow/to_spice.tcl $< $(KIT_SPICE) $@
 
 # ----------------------------------------------------------------------------
+# Drawn pump stage
+# ----------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+# The script writes the GDS and the .mag views into build/layout.
+$(BUILD)/layout/pump_stage.gds: layout/pump_stage.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+doc/pump_stage_layout.png: $(BUILD)/layout/pump_stage.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# ----------------------------------------------------------------------------
 # Bench support
 # ----------------------------------------------------------------------------
 
@@ -61,7 +76,7 @@ $(BUILD)/benches/saves.spice: $(BUILD)/benches/dut.cir tools/saves.tcl tools/pum
 # Runs
 # ----------------------------------------------------------------------------
 
-startup: netlists rtl benches
+startup: netlists rtl benches layout
 	signoff sim $(CONFIG) startup --corner tt
 
 measure-test:
@@ -70,8 +85,11 @@ measure-test:
 	@awk '/Total/ { print "measure-test: " $$5 " passed, " $$9 " failed"; bad = $$9 } \
 	     END { exit (NR == 0 || bad == "" || bad > 0) }' $(BUILD)/measure-test.log
 
-signoff: netlists rtl benches
+signoff: netlists rtl benches layout
 	signoff run $(CONFIG)
+
+signoff-stage: netlists layout
+	signoff run signoff/pump_stage.toml
 
 test: netlists rtl benches measure-test signoff
 

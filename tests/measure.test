@@ -144,6 +144,16 @@ test backward-mim-units {C_P drawn as separate MIM units, as extraction gives it
     figure [tool backward [file join $cases toy_pump_units.cir] $raw v(ckg) v(clk)] backward_pct
 } -result 2.5000
 
+test backward-fingers {fingers of a switch are added before the ratio} -body {
+    set raw [file join $scratch fingers.raw]
+    set fingers {}
+    foreach switch $switches {
+        lappend fingers ${switch}a ${switch}b
+    }
+    waves::pump $raw $running forward_first {xs2.xm5a 0.25e-12} 0 $fingers
+    figure [tool backward [file join $cases toy_pump_fingers.cir] $raw v(ckg) v(clk)] backward_pct
+} -result 1.2500
+
 test backward-missing-raw {a missing waveform fails} -body {
     fails [tool backward $toy [file join $scratch none.raw] v(ckg) v(clk)]
 } -result 1

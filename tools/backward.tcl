@@ -35,8 +35,18 @@ proc main {deck raw ckg clk options} {
 
     set devices [pumpmeas::flatten [pumpmeas::read_netlist $deck]]
     set switches [pumpmeas::main_switches $devices]
-    if {[llength $switches] != $expected} {
-        pumpmeas::fail "found [llength $switches] main switches in $deck, not $expected"
+
+    # Fingers of one switch, as an extracted stage gives them, join the same
+    # pumping node to the same chain node and count as one switch.
+    set groups [dict create]
+    set index 0
+    foreach switch $switches {
+        lassign $switch path model node chain
+        dict lappend groups [list $node $chain] $index
+        incr index
+    }
+    if {[dict size $groups] != $expected} {
+        pumpmeas::fail "found [dict size $groups] main switches ([llength $switches] devices) in $deck, not $expected"
     }
     pumpmeas::require_npns $devices $switches
 
@@ -83,23 +93,29 @@ proc main {deck raw ckg clk options} {
         pumpmeas::fail "no complete cycle in which CKG pulsed"
     }
 
-    # Worst cycle of each switch
+    # Worst cycle of each switch, its fingers' currents added in the
+    # forward sense
     set worst -1
     set where ""
-    foreach switch $switches current $currents {
-        lassign $switch path model node chain role drain
-        set sign [expr {($role eq "output") == ($drain eq $chain) ? 1.0 : -1.0}]
-        set sums [cumulative $times $current $sign]
+    dict for {key members} $groups {
+        set current [lrepeat [llength $times] 0.0]
+        foreach member $members {
+            lassign [lindex $switches $member] path model node chain role drain
+            set sign [expr {($role eq "output") == ($drain eq $chain) ? 1.0 : -1.0}]
+            set current [lmap total $current value [lindex $currents $member] {expr {$total + $sign * $value}}]
+        }
+        lassign [lindex $switches [lindex $members 0]] path model node chain role
+        set sums [cumulative $times $current 1.0]
         foreach start $starts {
-            lassign [charges $times $current $sign $sums $start [expr {$start + $period}]] forward backward
+            lassign [charges $times $current 1.0 $sums $start [expr {$start + $period}]] forward backward
             set ratio [expr {$forward > 0 ? $backward / $forward : 1e4}]
             if {$ratio > $worst} {
                 set worst $ratio
-                set where [format "%s (%s switch at %s), cycle from %.4g s" $path $role $node $start]
+                set where [format "%s, %d device(s) (%s switch at %s), cycle from %.4g s" $path [llength $members] $role $node $start]
             }
         }
     }
-    puts "counted [llength $starts] running cycles of [llength $switches] main switches, period [format %.4g $period] s"
+    puts "counted [llength $starts] running cycles of [dict size $groups] main switches, period [format %.4g $period] s"
     puts "worst backward_pct at $where"
     puts [format "%sbackward_pct = %.6g" $prefix [expr {100.0 * $worst}]]
 }

@@ -33,7 +33,7 @@ switch -- $bench {
     regulation {
         # Whole PFM periods after the precharged state has settled; stress
         # and backward charge over the same window
-        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.15u -periods 2]]
+        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.1u -periods 2]]
         if {![regexp {window_start_s (\S+)} $output -> start]} {
             puts stderr "post: the regulation window has no start"
             exit 1

@@ -11,15 +11,15 @@ Vload   vneg  load  0
 Rload   load  0  {rload}
 
 * The figures need two whole PFM periods after the precharged state has
-* settled. A period lasted 0.58 us at 0.1 mA at tt and is a few clock
-* cycles at 1 mA.
+* settled. A period lasted 0.58 us at tt and 0.80 us at fast at 0.1 mA,
+* and a few clock cycles at 1 mA.
 * Print step, which also caps the time step (run_step)
 .param tran_step = 50p
 .csparam run_step = {tran_step}
-.csparam run_stop = {rload > 30k ? 1.9u : 0.9u}
+.csparam run_stop = {rload > 30k ? 2.0u : 0.9u}
 
 * Regulation levels, t1 state of every stage (PB and AB high). VNEG starts
-* just above the trip, so that the first firing comes early.
+* near the trip, so that the first firing comes within 0.2 us.
 .ic v(vneg)=-5.95 v(xdut.xcore.x1)=-2.0 v(xdut.xcore.x2)=-4.0
 .ic v(xdut.xcore.s1_n1)=-2 v(xdut.xcore.s1_n2)=0 v(xdut.xcore.s1_g1)=-2 v(xdut.xcore.s1_g2)=2.5
 + v(xdut.xcore.s1_bo1)=-2 v(xdut.xcore.s1_bo2)=-2 v(xdut.xcore.s1_bi1)=-2 v(xdut.xcore.s1_bi2)=0

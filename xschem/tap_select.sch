@@ -408,11 +408,11 @@ C {lab_pin.sym} 1220 70 0 1 {name=l326 sig_type=std_logic lab=N4_1}
 C {lab_pin.sym} 1180 100 0 0 {name=l327 sig_type=std_logic lab=TRIM4}
 C {lab_pin.sym} 1220 130 0 1 {name=l328 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1220 100 0 1 {name=l329 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RREP W=1.41 L=1.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RREP W=1.41 L=1.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l330 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 1800 30 0 1 {name=l331 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1780 0 0 0 {name=l332 sig_type=std_logic lab=GND}
-T {one 570 Ohm step: the source resistance of a tap one code from TAP16} 1870 -10 0 0 0.2 0.2 {}
+T {one 635 Ohm step: the source resistance of a tap one code from TAP16} 1870 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MR1 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 120 0 1 {name=l333 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 1780 150 0 0 {name=l334 sig_type=std_logic lab=VDDL}

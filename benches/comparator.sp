@@ -15,10 +15,21 @@ set num_threads=1
 
 * SAMPLE is low, so the comparator rests in reset and the tap path carries
 * only its own clamp and leakage.
+set valid = 1
 dc vvneg -6.6 -5.4 5m
 let difference = v(xreg.sense) - v(xreg.ref)
 let static_trip = 0
 meas dc static_trip when difference=0
+let above = static_trip + 0.05
+let below = static_trip - 0.05
+meas dc difference_above find difference at=above
+meas dc difference_below find difference at=below
+let slope = (difference_above - difference_below) / 0.1
+set static = "$&static_trip"
+set slope_value = "$&slope"
+if static_trip > -1
+  set valid = 0
+end
 let bound = static_trip - 0.03
 set low = "$&bound"
 let bound = static_trip + 0.03
@@ -29,16 +40,16 @@ destroy all
 * Dynamic trip by bisection
 * ----------------------------------------------------------------------------
 
-* Each trial holds VNEG and reads DEC after one evaluation. DEC high asks
+* Each trial holds VNEG and reads DEC after the third evaluation, so that
+* SENSE and REF carry the kicks of the evaluations before it. DEC high asks
 * for a run, so VNEG is above (less negative than) the trip.
-set valid = 1
 
 let level = $low
 alter @vvneg[dc] = level
-tran 50p 30n
+tran 50p 80n
 let decision = -10
-meas tran decision find v(dec) at=29.8n
-meas tran supply find v(vddl) at=29.8n
+meas tran decision find v(dec) at=79.8n
+meas tran supply find v(vddl) at=79.8n
 if (decision < -1) | (decision > 0.5 * supply)
   set valid = 0
 end
@@ -46,10 +57,10 @@ destroy all
 
 let level = $high
 alter @vvneg[dc] = level
-tran 50p 30n
+tran 50p 80n
 let decision = -10
-meas tran decision find v(dec) at=29.8n
-meas tran supply find v(vddl) at=29.8n
+meas tran decision find v(dec) at=79.8n
+meas tran supply find v(vddl) at=79.8n
 if decision < 0.5 * supply
   set valid = 0
 end
@@ -60,10 +71,10 @@ let trial = 0
 while trial < 10
   let level = ($low + $high) / 2
   alter @vvneg[dc] = level
-  tran 50p 30n
+  tran 50p 80n
   let decision = -10
-  meas tran decision find v(dec) at=29.8n
-  meas tran supply find v(vddl) at=29.8n
+  meas tran decision find v(dec) at=79.8n
+  meas tran supply find v(vddl) at=79.8n
   if decision < -1
     set valid = 0
   end
@@ -80,22 +91,13 @@ end
 * Offset at the trip
 * ----------------------------------------------------------------------------
 
-* SENSE less REF just before the deciding edge, at the trip
-let level = ($low + $high) / 2
+* The offset is the static input, SENSE less REF with the comparator at
+* rest, at the trip that the comparator found.
 let trip = ($low + $high) / 2
-alter @vvneg[dc] = level
-tran 50p 30n
-let offset = -10
-let difference = v(xreg.sense) - v(xreg.ref)
-meas tran offset avg difference from=22n to=25n
-let offset_mv = 1000 * offset
+let offset_mv = 1000 * (trip - $static) * $slope_value
 let trip_pct = 100 * (trip / -6.0 - 1)
-if offset < -9
-  set valid = 0
-end
 set offset_figure = "$&offset_mv"
 set trip_figure = "$&trip_pct"
-destroy all
 
 * ----------------------------------------------------------------------------
 * Decision time
@@ -104,6 +106,7 @@ destroy all
 * VNEG alternates 6 mV (about 1 mV at SENSE) either side of the trip from
 * one period to the next, as a pump transfer would move it, so DEC changes
 * at every evaluation.
+alter @vvneg[dc] = trip
 alter @vstep[pulse] = [ -6m 6m 17.5n 1n 1n 24n 50n ]
 tran 50p 105n
 meas tran supply find v(vddl) at=10n

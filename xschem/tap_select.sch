@@ -482,7 +482,7 @@ C {lab_pin.sym} 2620 270 0 1 {name=l381 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2580 300 0 0 {name=l382 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2620 330 0 1 {name=l383 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 2620 300 0 1 {name=l384 sig_type=std_logic lab=GND}
-T {6/1 um: holds SENSE above -0.3 V for a VREF fall of 1 us or longer (-0.18 V with VREF at 0 V, slow); at 2/1 um a 1 us fall reached -0.35 V. The code 16 trip moved by under 0.001 % at fast.} 2670 290 0 0 0.2 0.2 {}
+T {6/1 um: holds SENSE above -0.3 V for a VREF fall of 1 us or longer (-0.18 V with VREF at 0 V, slow); at 2/1 um a 1 us fall reached -0.35 V. The code 16 trip read +0.006 % at fast with either width.} 2670 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 420 0 0 {name=MCR L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 390 0 1 {name=l385 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2580 420 0 0 {name=l386 sig_type=std_logic lab=VB}

@@ -471,19 +471,19 @@ C {lab_pin.sym} 2580 0 0 0 {name=l374 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 -30 0 1 {name=l375 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 2620 0 0 1 {name=l376 sig_type=std_logic lab=VDDL}
 T {0.5/20 um: about 0.4 uA of bias; 0.42 um fails the ss model check} 2670 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 120 0 0 {name=MNB L=1 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 120 0 0 {name=MNB L=1 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 90 0 1 {name=l377 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2580 120 0 0 {name=l378 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2620 150 0 1 {name=l379 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 120 0 1 {name=l380 sig_type=std_logic lab=GND}
-T {30/1 um: sets VB just under threshold at about 20 nA/um} 2670 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MCS L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {120/1 um: sets VB about 50 mV further below threshold than a 30/1 um diode (about 5 nA/um), so that the clamps conduct less at 0 V} 2670 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MCS L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 270 0 1 {name=l381 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2580 300 0 0 {name=l382 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2620 330 0 1 {name=l383 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 2620 300 0 1 {name=l384 sig_type=std_logic lab=GND}
-T {6/1 um: holds SENSE above -0.3 V for a VREF fall of 1 us or longer (-0.18 V with VREF at 0 V, slow); at 2/1 um a 1 us fall reached -0.35 V. The code 16 trip read +0.006 % at fast with either width.} 2670 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 420 0 0 {name=MCR L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12/1 um: holds SENSE above -0.3 V for a VREF fall of 1 us or longer (-0.25 V at slow, -0.27 V at fast). Its conductance at 0 V loads the tap, so SENSE moves by 0.135 of VNEG at tt instead of 0.168.} 2670 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 420 0 0 {name=MCR L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 390 0 1 {name=l385 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2580 420 0 0 {name=l386 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2620 450 0 1 {name=l387 sig_type=std_logic lab=REF}

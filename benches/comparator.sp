@@ -103,9 +103,9 @@ set trip_figure = "$&trip_pct"
 * Decision time
 * ----------------------------------------------------------------------------
 
-* VNEG alternates 6 mV (about 1 mV at SENSE) either side of the trip from
-* one period to the next, as a pump transfer would move it, so DEC changes
-* at every evaluation.
+* VNEG alternates 6 mV (0.8 mV at SENSE at tt) either side of the trip
+* from one period to the next, as a pump transfer would move it, so DEC
+* changes at every evaluation.
 alter @vvneg[dc] = trip
 alter @vstep[pulse] = [ -6m 6m 17.5n 1n 1n 24n 50n ]
 tran 50p 105n

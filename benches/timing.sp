@@ -42,10 +42,10 @@ Rtrim4  trim4_source trim4  1k
 * The level is set at the static trip with alter. VNEG starts 80 mV above
 * it, so that the first decisions ask for runs even in skip periods, whose
 * early SAMPLE edge meets SENSE still pulled down by the reset kick. From
-* 50 ns VNEG falls from 60 mV above the trip by 5 mV a period (0.8 mV at
+* 50 ns VNEG falls from 60 mV above the trip by 5 mV a period (0.7 mV at
 * SENSE), so that the loop runs until DEC falls, in a run period, with the
-* comparator's input within 0.8 mV of its trip. Run periods trip 14 to
-* 31 mV above the static trip (slow to fast).
+* comparator's input within 0.7 mV of its trip. Run periods trip 15 to
+* 40 mV above the static trip (slow to fast).
 Vvneg   vneg_level   0  -6.0
 Vramp   vneg_source  vneg_level  pwl(0 80m 50n 60m 350n 0)
 Rvneg   vneg_source  vneg_sense  50

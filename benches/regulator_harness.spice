@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .include trim.spice
+.include ../spice/regulator.spice
 
 * Bench defaults for hand runs; signoff's corner values come later and win.
 .param vdd = 3.3 vddl = 1.8

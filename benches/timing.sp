@@ -4,6 +4,9 @@
 * ----------------------------------------------------------------------------
 
 .include trim.spice
+.include ../spice/clocking.spice
+.include ../spice/pump_core.spice
+.include ../spice/regulator.spice
 
 * Bench defaults for hand runs; signoff's corner values come later and win.
 .param vdd = 3.3 vddl = 1.8

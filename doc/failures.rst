@@ -341,18 +341,60 @@ Fix
     fast. With the anchors removed it settled within 0.2 us, but the tap
     would lose the low source impedance that design review R7 needs.
 
-4.6 A fast VREF drop passes the SENSE clamp (open)
---------------------------------------------------
+4.6 A fast VREF drop passes the SENSE clamp
+-------------------------------------------
 
 Symptom
     A VREF drop over 10 ns pulled SENSE to -0.56 V. A drop over 2 us
-    stayed at -0.32 V.
+    stayed at -0.32 V. With the 2/1 um clamps the VREF-drop bench read
+    -0.679 V for a 10 ns fall and -0.351 V for a 1 us fall at slow, and
+    SENSE settled at -0.250 V (schematic, 2026-12-21).
 Cause
     The compensation MIMs couple the VREF edge onto the taps, and the
     clamp's 10 uA needs about 1 us to remove that charge.
 Fix
-    None yet. The datasheet must give a maximum VREF slew, or the anchors
-    must shrink.
+    Clamps MCS and MCR of 12/1 um on a 120/1 um bias diode, whose bias is
+    about 50 mV lower. A first try with 6/1 um clamps held -0.250 V for a
+    1 us fall at slow but cut the SENSE gain to 0.097 of VNEG at fast and
+    took the worst mismatch sample's code 0 to -8.13 %. With 12/1 um the
+    1 us fall reads -0.245 V at slow and -0.268 V at fast, a 600 ns fall
+    -0.290 V at fast, and a 300 ns fall -0.324 V at fast. The datasheet
+    gives 1.2 V/us as the largest VREF slew. The clamp conducts a little
+    at SENSE = 0 V, so SENSE moves by 0.135 of VNEG at tt (0.168 before)
+    and the comparator's offset weighs about 1.3 times more at VNEG.
+
+4.8 The trim span closed up over comparator mismatch
+----------------------------------------------------
+
+Symptom
+    In the regulator bench's 20-sample mismatch run at tt with 570 Ohm
+    steps, samples 2, 8 and 14 tripped at code 0 above -8 %, the worst at
+    -7.58 % (sample 8, comparator offset -9.48 mV; schematic, 2026-12-21).
+Cause
+    The comparator's offset has a sigma of 4.3 mV, against about 3 mV in
+    the accuracy budget, and it shifts every code alike.
+Fix
+    Steps of 635 Ohm (L 1.55 um), with the lower and upper segments
+    shortened to 78.83 and 78.75 um so that code 16 stays at -6.0 V. The
+    worst sample now trips at -8.34 % at code 0 and the best end at code
+    31 is +9.35 %. The margin at the low end is small.
+
+4.9 The trip point moves between run and skip periods
+-----------------------------------------------------
+
+Symptom
+    On the timing bench at slow, with VNEG at SENSE alternating by 1 mV
+    around the static trip, DEC stayed low, and at tt from 30 mV above the
+    static trip the loop never ran.
+Cause
+    In a skip period SAMPLE rises 0.2 ns after CLK falls, while SENSE is
+    still pulled down by the reset kick (about -8 mV). An evaluation kicks
+    SENSE by +15 to +21 mV and REF by -40 to -60 mV. Run periods trip
+    15, 25 and 40 mV above the static trip at VNEG (slow, tt, fast).
+Fix
+    None in the design. The hysteresis is part of the regulation deck's
+    figures, and the one trim at tt removes its typical part. The timing
+    bench ramps VNEG through the trip instead of dithering around it.
 
 5. Benches
 ==========
@@ -384,3 +426,93 @@ Fix
     after enable at slow) and runs at 100 ps, which gave the figures it
     prints within 1.5 % of a 50 ps run. It prints them only when the means
     of VNEG over its last two 0.4 us windows agree within 0.5 %.
+
+5.3 The regulation window held part of a PFM period
+---------------------------------------------------
+
+Symptom
+    The regulation deck printed 84.0 % efficiency at tt and 0.1 mA, above
+    the 60.6 % that VNEG over three times VDDH allows.
+Cause
+    The window (0.6 to 2.0 us) held about one and a half PFM periods and
+    began at the lowest VNEG after the precharged start, so the energy
+    that the reservoir gave up counted as output.
+Fix
+    The window runs from one firing to a later firing, at least two
+    whole PFM periods, and the change of the reservoir's stored energy
+    (1/2 C VNEG^2) counts as output. The same first-cut design then read
+    33.4 % at tt and 32.9 % at fast at 0.1 mA (regulation deck, schematic,
+    2026-12-21). A run with fewer than two periods has no figure.
+
+5.4 X1 and X2 started at +1.7 V
+-------------------------------
+
+Symptom
+    With EN low, the operating point of the start-up deck put X1 at
+    +1.698 V and X2 at +1.695 V (tt, schematic, 2026-12-21), so the first
+    cycles pumped against a negative stage step.
+Cause
+    With the clock stopped nothing ties X1 and X2. They settle wherever
+    the junction and channel leakages put them.
+Fix
+    2 MOhm res_high_po bleeders from X1 and X2 to ground in pump_core. The
+    same operating point then reads 3.7 mV and 3.9 mV. They cost 1 and
+    2 uA in regulation.
+
+5.5 The pump measurements did not read an extracted stage
+---------------------------------------------------------
+
+Symptom
+    With the drawn stage in the top-level runs, the list of saved vectors
+    named switch currents that the extracted netlist does not have, and
+    the measurements stopped with "no pumping node".
+Cause
+    Extraction renames the devices, gives each MIM unit as its own
+    1.77 pF device (below the 5 pF that marks a pumping capacitor), and
+    each finger of a switch as its own MOS.
+Fix
+    The list of saved vectors is made from the extracted stage. MIM units
+    between the same two nets are added up, and fingers that join the
+    same pumping node to the same chain node count as one switch, their
+    currents added. Measurement tests with C_P in separate units and with
+    two fingers per switch, one of them reversed, cover both.
+
+6. Layout
+=========
+
+6.1 Faults met while drawing the stage
+--------------------------------------
+
+Symptom
+    Extraction and LVS of the first drawings showed VIN, N1, N2, G1 and
+    G2 shorted together, then the drains and gates of MN1 and MN2 open, a
+    130 um sheet of met3 and met4, and devices placed 0.155 um off their
+    grid.
+Cause
+    A body-switch gate bar drawn towards the wrong collector (a sign
+    error) shorted source to drain in every tub. The channel bands stopped
+    at the edge of the lead, so the via2 fell off the band. The via3 of
+    C_aux had its arguments in the wrong order. With only the top gate
+    contact, the device generator centres the bounding box rather than
+    the diffusion.
+Fix
+    Each corrected in layout/pump_stage.tcl, which also empties
+    build/layout before it runs so that Magic never reads stale views.
+    LVS then matched 22 devices and 18 ports.
+
+6.2 Rules that set the drawing
+------------------------------
+
+Symptom
+    DRC of the capacitor arrays and the tubs.
+Cause
+    The generator's bottom-plate strips join C_P's bottom plates on met4
+    (bconnect), the top-plate bar under each array sat 0.26 um from the
+    bottom-plate contacts (met4.2, met4.5b), and met4.5a flagged notches
+    at the column feet. Deep n-well spacing is 6.3 um, and the n-well
+    ring must overlap the deep n-well by 0.4 um outside and 1.03 um inside.
+Fix
+    The bottom plates meet on met3 filled across each array, the bar
+    stays 0.56 um clear, the notches are filled with met4, and the tub
+    pitch (25.44 um) follows from the well rules. The bottom plate to
+    substrate is 0.8 % of C_P in the extraction.

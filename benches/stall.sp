@@ -5,6 +5,10 @@
 
 .include pump_harness.spice
 
+* every period runs
+Vckg    ckg_source   0  pulse(0 {vddl} 5n 200p 200p 12.3n 25n)
+Rckg    ckg_source   ckg  50
+
 * State where stage 1 stalled in a start at slow with the first C_aux
 .ic v(vneg)=-4.0 v(xcore.x1)=-0.65 v(xcore.x2)=-1.65
 

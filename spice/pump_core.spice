@@ -33,14 +33,18 @@ XCR  VNEG GND sky130_fd_pr__cap_mim_m3_1 W=30   L=30   MF=220 m=220
 
 * Each NMOS sits in its own p-well and deep n-well, tied from here through the
 * stage ports so that the model stays when the stage is extracted. Outlines are
-* estimates until the stages are drawn. The vertical NPN has a 1 um2 emitter, so
-* its multiplier is the n+ area of the terminal (ad or as of the stage) in um2.
+* estimates until the stages are drawn. The vertical NPN has a 1 x 2 um
+* emitter, so its multiplier is half the n+ area of the terminal in um2.
 *
-* The p-well to deep n-well junction is carried by the base-collector diode of
-* these NPNs, not by pw2dn. The kit's pw2dn has a series resistance of about
-* 1e-12 Ohm, and with its anode on a floating p-well away from 0 V ngspice-45
-* stops at the first time step. Note that the NPN's cjc, scaled by emitter area,
-* gives each main p-well about 0.9 pF to VDDH where its outline gives 0.3 pF.
+* The NPN's emitter junction is the only model of each n+ to p-well junction
+* of the six main devices, whose own junction areas are zero in pump_stage.
+* Its collector junction is the only p-well to deep n-well junction. The
+* 1 x 2 um device gives a p-well about 0.42 pF to VDDH against 0.3 pF from
+* its outline, where the 1 x 1 um device gave 0.9 pF.
+*
+* The kit's pw2dn has a series resistance of about 1e-12 Ohm, and with its
+* anode on a floating p-well away from 0 V ngspice-45 stops at the first time
+* step, so the NPN carries that junction.
 *
 * ngspice-45 also loses the anode current of a diode that has both a series
 * resistance and a perimeter, so the perimeter of each ps2dn is folded into its
@@ -48,62 +52,81 @@ XCR  VNEG GND sky130_fd_pr__cap_mim_m3_1 W=30   L=30   MF=220 m=220
 
 * stage 1
 XS1MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN2D VDDH S1_BO1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN2S VDDH S1_BO1  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN2D VDDH S1_BO1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN2S VDDH S1_BO1  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS1MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN1D VDDH S1_BO2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN1S VDDH S1_BO2  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN1D VDDH S1_BO2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN1S VDDH S1_BO2  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS1MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN5D VDDH S1_BI1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN5S VDDH S1_BI1  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN5D VDDH S1_BI1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN5S VDDH S1_BI1  GND    GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS1MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN4D VDDH S1_BI2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN4S VDDH S1_BI2  GND    GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN4D VDDH S1_BI2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN4S VDDH S1_BI2  GND    GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 
 * stage 2
 XS2MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN2D VDDH S2_BO1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN2S VDDH S2_BO1  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN2D VDDH S2_BO1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN2S VDDH S2_BO1  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS2MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN1D VDDH S2_BO2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN1S VDDH S2_BO2  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN1D VDDH S2_BO2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN1S VDDH S2_BO2  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS2MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN5D VDDH S2_BI1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN5S VDDH S2_BI1  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN5D VDDH S2_BI1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN5S VDDH S2_BI1  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS2MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN4D VDDH S2_BI2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN4S VDDH S2_BI2  X1     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN4D VDDH S2_BI2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN4S VDDH S2_BI2  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 
 * stage 3
 XS3MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN2D VDDH S3_BO1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN2S VDDH S3_BO1  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN2D VDDH S3_BO1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN2S VDDH S3_BO1  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS3MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN1D VDDH S3_BO2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN1S VDDH S3_BO2  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN1D VDDH S3_BO2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN1S VDDH S3_BO2  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS3MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN5D VDDH S3_BI1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN5S VDDH S3_BI1  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN5D VDDH S3_BI1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN5S VDDH S3_BI1  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS3MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN4D VDDH S3_BI2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN4S VDDH S3_BI2  X2     GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN4D VDDH S3_BI2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN4S VDDH S3_BI2  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=22 mult=22
-XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L1p00 m=29 mult=29
+XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+
+* ----------------------------------------------------------------------------
+* Bottom plates
+* ----------------------------------------------------------------------------
+
+* The MIM model has no met3 bottom plate to substrate. About 2 % of each
+* capacitor stands on its driven plate until extraction gives it.
+XBPA1 PA1 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPB1 PB1 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPA2 PA2 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPB2 PB2 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPA3 PA3 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPB3 PB3 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBAA1 AA1 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAB1 AB1 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAA2 AA2 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAB2 AB2 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAA3 AA3 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAB3 AB3 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
 
 .ends pump_core

@@ -7,6 +7,7 @@ S {}
 E {}
 T {pump_stage.sch   one cross-coupled all-NMOS negative pump cell} -300 -200 0 0 0.4 0.4 {}
 T {DNW and GND are unused here. The well diodes and NPNs sit one level up.} -300 560 0 0 0.2 0.2 {}
+T {MN1 to MN6 have zero junction areas: the vertical NPNs one level up model their n+ to p-well junctions.} -300 590 0 0 0.2 0.2 {}
 T {16 units of 29.5 um, 28.1 pF. Bottom plate (c1) on the driver.} 60 10 0 0 0.2 0.2 {}
 T {1.8 pF. With 1.22 pF stage 1 stalled near -0.4 V at slow in a start from 0 V, its input switch boosted too little to empty the node.} 60 160 0 0 0.2 0.2 {}
 T {output switch, 150 um in 6 fingers for 1 mA per branch} 60 330 0 0 0.2 0.2 {}
@@ -53,17 +54,17 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=PA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CA1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=AA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN2 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN2 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 270 2 0 {name=l5 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 330 2 0 {name=l7 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 20 300 2 0 {name=l8 sig_type=std_logic lab=BO1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 450 0 0 {name=MN5 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 450 0 0 {name=MN5 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 420 2 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 450 0 0 {name=l10 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 20 480 2 0 {name=l11 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 450 2 0 {name=l12 sig_type=std_logic lab=BI1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MN3 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MN3 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 2 0 {name=l13 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 630 2 0 {name=l15 sig_type=std_logic lab=N1}
@@ -104,17 +105,17 @@ C {lab_pin.sym} 1000 30 0 0 {name=l42 sig_type=std_logic lab=PB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 150 0 0 {name=CA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 120 0 0 {name=l43 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1000 180 0 0 {name=l44 sig_type=std_logic lab=AB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=MN1 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=MN1 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 270 2 0 {name=l45 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 980 300 0 0 {name=l46 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1020 330 2 0 {name=l47 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1020 300 2 0 {name=l48 sig_type=std_logic lab=BO2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 450 0 0 {name=MN4 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 450 0 0 {name=MN4 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 420 2 0 {name=l49 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 980 450 0 0 {name=l50 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1020 480 2 0 {name=l51 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1020 450 2 0 {name=l52 sig_type=std_logic lab=BI2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MN6 L=0.5 W=150 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MN6 L=0.5 W=150 nf=6 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 570 2 0 {name=l53 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1020 630 2 0 {name=l55 sig_type=std_logic lab=N2}

@@ -11,13 +11,13 @@ C {opin.sym} -180 -140 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -180 -110 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -180 -80 0 0 {name=p5 lab=GND}
 T {The boost waits for its own plate, so it follows the node of this stage.} -200 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MN1A L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MN1A L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 2 0 {name=l1 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=GND}
 T {with MP1B, trips near half of VDDH on the plate} 140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1B L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1B L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 -30 2 0 {name=l5 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 540 30 2 0 {name=l7 sig_type=std_logic lab=GND}
@@ -53,24 +53,24 @@ C {lab_pin.sym} 500 260 0 0 {name=l26 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 540 290 2 0 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 260 2 0 {name=l28 sig_type=std_logic lab=GND}
 T {slow turn-on of MP4, break before make} 460 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 260 0 0 {name=MP3P L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 260 0 0 {name=MP3P L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 230 2 0 {name=l29 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 820 260 0 0 {name=l30 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 860 290 2 0 {name=l31 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 860 260 2 0 {name=l32 sig_type=std_logic lab=VDDH}
-T {fast turn-off of MP4} 780 320 0 0 0.2 0.2 {}
+T {turns MP4 off just ahead of MN4; faster kicked OUT 0.3 V above VDDH through MP4} 780 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 260 0 0 {name=MN3N L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 230 2 0 {name=l33 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1140 260 0 0 {name=l34 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1180 290 2 0 {name=l35 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 260 2 0 {name=l36 sig_type=std_logic lab=GND}
 T {fast turn-off of MN4} 1100 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 260 0 0 {name=MP3N L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 260 0 0 {name=MP3N L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1500 230 2 0 {name=l37 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1460 260 0 0 {name=l38 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1500 290 2 0 {name=l39 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1500 260 2 0 {name=l40 sig_type=std_logic lab=VDDH}
-T {slow turn-on of MN4, break before make} 1420 320 0 0 0.2 0.2 {}
+T {turns MN4 on soon after MP4 is off} 1420 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 520 0 0 {name=MN4 L=0.5 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 490 2 0 {name=l41 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 520 0 0 {name=l42 sig_type=std_logic lab=GN}

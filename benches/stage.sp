@@ -42,6 +42,13 @@ let vout_s3 = v(vneg)
 let needed = 0
 let found = 0
 
+* A run that stops early would leave the window short, not empty
+let needed = needed + 1
+let last_time = vecmax(time)
+if last_time > 454.9e-9
+  let found = found + 1
+end
+
 * ----------------------------------------------------------------------------
 * Node excursions past the far terminal
 * ----------------------------------------------------------------------------

@@ -16,13 +16,13 @@ C {lab_pin.sym} 220 -30 2 0 {name=l1 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=GND}
-T {with MP1B, trips near half of VDDH on the plate} 140 60 0 0 0.2 0.2 {}
+T {with MP1B, sets the plate level that releases the boost} 140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1B L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 -30 2 0 {name=l5 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 540 30 2 0 {name=l7 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 0 2 0 {name=l8 sig_type=std_logic lab=GND}
-T {with MP1B, trips near half of VDDH on the plate} 460 60 0 0 0.2 0.2 {}
+T {with MP1B, sets the plate level that releases the boost} 460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MP1A L=0.5 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 -30 2 0 {name=l9 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=IN}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 490 2 0 {name=l41 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 520 0 0 {name=l42 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 550 2 0 {name=l43 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 520 2 0 {name=l44 sig_type=std_logic lab=GND}
-T {holds ground while the gate falls with its node, about 30 mA through C_aux} 140 580 0 0 0.2 0.2 {}
+T {holds OUT within 0.06 V of ground while the gate falls with its node; 60 um let it go 0.75 V below} 140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 520 0 0 {name=MP4 L=0.5 W=100 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 490 2 0 {name=l45 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 500 520 0 0 {name=l46 sig_type=std_logic lab=GP}

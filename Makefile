@@ -13,7 +13,7 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage clean
+.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage crossings clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -92,6 +92,14 @@ measure-test:
 
 signoff: netlists rtl benches layout
 	signoff run $(CONFIG)
+
+# Corner crossings, run by hand and recorded in the README
+CROSSINGS := slow_hv,fast_lv,slow_mim_high,fast_mim_low
+crossings: netlists rtl benches layout
+	signoff sim -j 2 benches/crossings.toml stage comparator divider timing --corner $(CROSSINGS) \
+	    --out $(BUILD)/signoff/crossings
+	signoff sim -j 2 benches/crossings.toml comparator --corner slow,fast --at trim_code=0,31 \
+	    --out $(BUILD)/signoff/crossings-trim
 
 signoff-stage: netlists layout
 	signoff run signoff/pump_stage.toml

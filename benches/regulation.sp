@@ -16,7 +16,7 @@ Rload   load  0  {rload}
 * Print step, which also caps the time step (run_step)
 .param tran_step = 50p
 .csparam run_step = {tran_step}
-.csparam run_stop = {rload > 30k ? 2.0u : 0.9u}
+.csparam run_stop = {rload > 30k ? 2.0u : 0.6u}
 
 * Regulation levels, t1 state of every stage (PB and AB high). VNEG starts
 * near the trip, so that the first firing comes within 0.2 us.

@@ -21,6 +21,6 @@ set num_threads=1
 * 50 ps run in 70 % of the time, but 33 % more ripple. This deck reads no
 * ripple, so it runs at 100 ps to stay inside the run-time limit at slow.
 * The figures come from benches/post.tcl.
-tran $&run_step 2.5u
+tran $&run_step 2.0u
 write wave.raw
 .endc

@@ -24,16 +24,19 @@ proc run {command} {
 cd $folder
 switch -- $bench {
     startup {
-        # Settling against the mean of the last 250 ns, then the first
+        # Settling against the mean of the last 400 ns, then the first
         # running cycles and the stress of the whole run from 0 V
-        run [list tclsh [file join $tools vneg.tcl] startup $deck $raw -final 250n]
+        run [list tclsh [file join $tools vneg.tcl] startup $deck $raw -final 400n]
         run [list tclsh [file join $tools stress.tcl] $deck $raw]
         run [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk -first 20]
     }
     regulation {
         # Whole PFM periods after the precharged state has settled; stress
-        # and backward charge over the same window
-        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.1u -periods 2]]
+        # and backward charge over the same window. The first firing is left
+        # out, because the boosted gates start it from their .ic values: at
+        # slow and 0.1 mA it read 3.65 % of backward charge where the later
+        # firings read at most 0.93 %.
+        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.1u -skip 1 -periods 2]]
         if {![regexp {window_start_s (\S+)} $output -> start]} {
             puts stderr "post: the regulation window has no start"
             exit 1

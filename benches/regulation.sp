@@ -10,13 +10,13 @@
 Vload   vneg  load  0
 Rload   load  0  {rload}
 
-* The figures need two whole PFM periods after the precharged state has
-* settled. A period lasted 0.58 us at tt and 0.80 us at fast at 0.1 mA,
-* and a few clock cycles at 1 mA.
+* The figures need two whole PFM periods after the second firing. A period
+* lasted 0.58 us at tt and 0.80 us at fast at 0.1 mA, and a few clock
+* cycles at 1 mA.
 * Print step, which also caps the time step (run_step)
 .param tran_step = 50p
 .csparam run_step = {tran_step}
-.csparam run_stop = {rload > 30k ? 2.0u : 0.6u}
+.csparam run_stop = {rload > 30k ? 2.7u : 0.6u}
 
 * Regulation levels, t1 state of every stage (PB and AB high). VNEG starts
 * near the trip, so that the first firing comes within 0.2 us.

@@ -179,3 +179,207 @@ The three cases of the second reading are listed below.
        regulation deck, fails when a main switch lacks a vertical NPN on
        either n+ terminal (measurement test backward-missing-npn passes);
        the same NPN lines serve a schematic or an extracted stage.
+
+4. Findings after the first landing
+===================================
+
+The first landing was reviewed again from its netlists, benches and
+measurement code, and its regulation and start-up decks were rerun with
+the pump's inner nodes saved. The findings are numbered on from R12. The
+results name their run. "CI run" is the run of section 3.1 of the README,
+on the extracted stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R13
+     - Fast, 0.1 mA: MN1 of stage 3 saw 4.62 V from gate to body. Each
+       handshake step waits 1.2 to 1.55 ns after a 0.1 to 0.2 ns plate
+       edge, so the receiving node overshoots VIN and the delivering node
+       undershoots VOUT by up to 2 V.
+     - breaks stress_steady
+     - Three recorded attempts ordered each stage's edges in the VDDH
+       domain (design failures, note 3.7). The kept attempt met the
+       stress rows in steady state, but stalled stage 3 in a start at
+       fast (C1 below), so the first-cut clocking stays and the row is
+       open.
+     - Stage bench rows stress_stage, receive_overshoot and
+       deliver_undershoot, at every corner and both loads. Attempt 2:
+       3.60, 3.32 and 3.89 V of stress, excursions 0.48 to 0.80 V
+       (schematic). Regulation deck with attempt 2: 3.60 V at tt and
+       1 mA, 3.89 V at fast and 0.1 mA (extracted stage). Landed design:
+       CI run, pending.
+   * - R14
+     - Start-up at tt: 5.31 V gate to body of MN2 of stage 1; X1 and X2
+       float to +1.7 V before enable.
+     - breaks stress_startup
+     - 2 MOhm bleeders hold X1 and X2 at ground while EN is low (3.7 and
+       3.9 mV at the operating point against +1.70 V). No soft start.
+     - Start-up deck: 5.23 V at tt with the bleeders (extracted stage,
+       run outside CI); 3.80 V with attempt 2 of R13 at tt, 4.64 V at
+       fast. Row stress_startup pending.
+   * - R15
+     - Driver crossover current suspected to cost efficiency.
+     - degrades efficiency
+     - Break-before-make plate and aux drivers were built in the R13
+       attempts. The VDDH charge per running cycle did not fall (301 pC
+       against 300 to 308 pC at tt, 1 mA), so crossover was not the loss.
+     - Stage bench VDDH and VDDL charge per cycle (design failures, note
+       2.4). Efficiency rows met; the 45 % stretch row is missed.
+   * - R16
+     - The aux driver's output was pulled 0.75 V below ground through
+       C_aux, and no figure read an n+ junction in the substrate.
+     - hides a loss path
+     - The junction figure now covers every NMOS n+ junction to the
+       substrate as well as to its p-well. The aux pull-down was built in
+       the R13 attempts (aux plates within 0.056 V of ground) and is not
+       in the landed design.
+     - Measurement test stress-substrate-junction: 0.3 and 1.3 V forward
+       read 0.3000 and 1.3000. The top level now reads the StrongARM's
+       reset nodes 0.80 V below ground (design failures, note 4.10).
+   * - R17
+     - Junction forward bias of 0.86 V set by edge rate.
+     - breaks the project junction rows
+     - Slower, ordered edges in the R13 attempts gave 0.47 to 0.58 V on
+       the stage bench. Not in the landed design.
+     - Junction rows pending.
+   * - R18
+     - The stage bench's figures started at passing values, read one edge
+       of each branch, and never skipped a period.
+     - a check that cannot fail
+     - Every measure of every edge of every running period is taken; a
+       missing one stops the bench with no figure. CKG runs four periods
+       and skips three, through 50 Ohm. Loads of 1 and 0.1 mA.
+     - A shortened copy of the tt deck printed "measures found: 60 of
+       70" and no figure. The planted circuit fault's aux-phase variants
+       also stopped it with no figure.
+   * - R19
+     - No figure read DEC's set-up margin to CLK rising, and the
+       controller had no wire loads.
+     - can truncate a phase
+     - Timing bench with the real clocking and pump core, the regulator
+       near its trip and the synthesised controller with 3 fF plus 1 fF a
+       pin on every inner net. The controller stays as it was.
+     - Row dec_setup_margin (at least 0.4 ns): 2.80 ns slow, 5.18 ns tt,
+       6.21 ns fast (schematic); CI run.
+   * - R20
+     - startup_us was the first crossing of 98 % of the final value.
+     - weakens startup
+     - Last exit of the one-period average of VNEG from the 2 % band,
+       against the mean of the last 250 ns; no figure while VNEG moves.
+     - Measurement tests startup-ramp (0.4051 us) and startup-overshoot
+       (0.5166 us, where the first crossing is near 0.19 us), and
+       startup-still-moving, which has no figure.
+   * - R21
+     - The comparator's decisions depended on the time step, and the
+       start-up deck ran at a coarser step than the regulation deck.
+     - weakens every function row
+     - Step study, first-cut clocking with the extracted stage, outside
+       CI (README, section 4).
+     - Regulation deck at fast, 1 mA: 25 and 50 ps gave -0.756 and
+       -0.759 %, 197.1 and 197.2 mV, 35.67 and 35.60 %. Start-up deck at
+       tt: 50 and 100 ps gave 0.806 and 0.804 us, -0.69 and -0.85 %,
+       5.23 V both.
+   * - R22
+     - The measurement tests could not catch an average in place of a
+       worst cycle, a late backward cycle, a binary-file fault, a wrong
+       window or a waveform that stopped early.
+     - tests that cannot catch their fault
+     - Tests with unequal backward charge rising and falling, a backward
+       cycle in the fifth running cycle with and without -first 4, -from,
+       binary copies of the known cases, and waveforms that stop before
+       the deck's stop time. Both tools now read that stop time.
+     - make measure-test: 44 of 44 pass.
+   * - R23
+     - Each main-switch junction was counted twice (MOS areas and the
+       NPN's cje), the NPN's cjc gave each p-well 0.9 pF, and no plate
+       had its bottom-plate capacitance.
+     - biases efficiency and junction figures
+     - Schematic junction areas of the main switches set to zero under
+       the NPNs; NPNs of 1 x 2 um (0.42 pF to each p-well); kit MIMs of
+       about 2 % of C_P from every plate to ground. The extracted stage
+       brings its junction areas back, so the double count remains in
+       the top-level runs (pending).
+     - Stage bench before and after, tt and 1 mA: stress 4.055 and
+       4.065 V, junction 0.852 and 0.790 V, VDDH charge 299.8 and
+       307.9 pC a cycle (schematic).
+   * - R24
+     - The regulation window held part of a PFM period; the deck printed
+       84.0 % efficiency at tt and 0.1 mA.
+     - a figure wrong by more than its margin
+     - Window from one firing to a later firing, at least two whole PFM
+       periods; the change of the reservoir's stored energy counts as
+       output; no figure over a shorter window.
+     - Measurement tests regulation-known (mean, 200 mV ripple, 35.9712 %)
+       and regulation-stored-energy (40.4506 %); the same first-cut design
+       read 33.4 % at tt and 0.1 mA.
+
+5. Review of the stage sequencing change
+========================================
+
+The edge ordering of R13 changes the clocking, so it was described in
+doc/stage_sequence.rst and reviewed before it could land, by a reviewer
+given only the specification and that description, who ran cases on the
+stage bench and on copies of its deck. The review ran while the change
+was being tried in the top-level decks. Its findings are listed below.
+C1 was confirmed by the top-level start-up deck at fast, so the change
+did not land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - Start from rest at fast (1 and 0.1 mA) and at tt with VDDH 3.6 V:
+       PB3 falls through the weak pull-down against C_P and the
+       reservoir and hovers at the interlock level, PA3 chatters, AA3
+       never rises, and G1 of stage 3 latches 4.0 V above X2. Stress 4.48,
+       4.44 and 4.27 V; still stuck after 1.5 us.
+     - blocks the design
+     - Hysteresis or a latch on the plate interlock, a time-out to full
+       strength, sensing the last stage.
+     - Top-level start-up deck at fast with the change: 4.64 V, -3.21 %,
+       93 % backward charge in the first cycles. The change did not land
+       (design failures, note 3.7).
+   * - C2
+     - Clamp body switch junctions 0.63 V forward at tt in steady state
+       and 0.79 V in a start.
+     - breaks the project junction rows
+     - Wider MN3 and MN6 body switches, or a slower strong plate fall.
+     - Junction rows pending.
+   * - C3
+     - Node excursions 0.56 to 0.81 V at every corner.
+     - breaks the excursion rows
+     - Release the boost when the node reaches VIN, not at a fixed plate
+       level.
+     - Rows receive_overshoot and deliver_undershoot pending.
+   * - C4
+     - The stage bench's fixed pattern over-pumps VNEG to -6.3 to
+       -7.0 V, so its boost margin (-0.112 V at fast and 0.1 mA with the
+       change) and excursions are not those of regulation.
+     - degrades a margin
+     - A pattern for each load, or a trip at -6.0 V.
+     - Pending (crossing-boost-margin).
+   * - C5
+     - Boost margin +0.023 V at fast, VDDH 3.0 V, 0.1 mA at regulation;
+       first-cycle overshoot 2.5 to 3.0 V at start-up.
+     - degrades a margin
+     - As C3.
+     - Open with the change.
+   * - C6
+     - The description's figures differed from the reviewer's runs
+       (junction 0.63 V at tt, slow overshoot 0.758 V).
+     - cosmetic
+     - Figures from runs only.
+     - The description now states that the change did not land.

@@ -19,7 +19,10 @@ Cause
     with the default solver.
 Fix
     The benches use the default solver. The top level runs at about
-    4.5 CPU minutes per simulated microsecond at tt without it.
+    4.5 CPU minutes per simulated microsecond at tt without it. On the
+    present netlist (extracted stage) KLU ran the first 60 ns of the
+    regulation deck at tt and gave the same VNEG in 55.7 s against 58.8 s
+    (2026-12-21), too little to change the solver.
 
 1.2 The kit's pw2dn diode stops the transient
 ---------------------------------------------
@@ -121,8 +124,8 @@ Fix
     A thick NMOS pair driven from VDDH sets and resets a thin PMOS latch
     on VDDL.
 
-2.3 SAMPLE rises late at the slow corner (open)
------------------------------------------------
+2.3 SAMPLE rises late at the slow corner
+---------------------------------------
 
 Symptom
     SAMPLE rises 9.4 ns after CLK falls at slow (7.97 ns at tt), against
@@ -133,8 +136,12 @@ Cause
     near 0.65 ns whatever its sizes, a driver and a detector. Four such
     steps do not fit in 6 ns with plate edges of 1 to 1.5 ns.
 Fix
-    None yet. The options are sequencing in the VDDH domain with one
-    shifter for CKG, or a shorter chain to SAMPLE.
+    None in the clocking. The timing bench (real clocking and pump core
+    at 1 mA, regulator near its trip, synthesised controller with wire
+    loads on every inner net) reads SAMPLE 7.77 ns after CLK falls at slow
+    and a DEC set-up margin to CLK rising of 2.80 ns at slow, 5.18 ns at
+    tt and 6.21 ns at fast (schematic, 2026-12-21), against the project
+    row dec_setup_margin of 0.4 ns. The controller stays as it was.
 
 2.4 Driver crossover current (open)
 -----------------------------------
@@ -143,9 +150,12 @@ Symptom
     About 85 pC a cycle from VDDH beyond the plates' own charge on a hard
     plate load, against a budget of 91 pJ for the drivers.
 Cause
-    Most likely crowbar current in the 240/620 um output stage.
+    Not crowbar current, as first thought. Break-before-make plate and aux
+    drivers (the stage-sequencing attempts of note 3.7) drew 301 pC a
+    running cycle from VDDH at tt and 1 mA on the stage bench against
+    300 to 308 pC before, while the VDDL charge fell by 22 %.
 Fix
-    None yet. Break-before-make drive of the last stage is the candidate.
+    None yet. The VDDH charge per cycle has not been broken down further.
 
 3. Pump
 =======
@@ -182,14 +192,20 @@ Symptom
     In a first-cut pump bench with ideal plate sources (not kept), at tt,
     MN2 of stage 1 saw 4.85 V from gate (N2 at +2.7 V) to body (BO1 at
     -2.2 V) at 42 ns, and the stress stayed above 4.0 V for about 0.8 us.
-    The start-up deck of the whole circuit (CI run) reads 5.31 V at tt,
-    4.42 V at slow and 5.71 V at fast, on MN1 or MN2 of stage 1.
+    The start-up deck of the whole circuit read 5.31 V at tt, 4.42 V at
+    slow and 5.71 V at fast, on MN1 or MN2 of stage 1. With the bleeders
+    of note 5.4 and the extracted stage it reads 5.23 V at tt (start-up
+    deck, 100 ps, 2026-12-21).
 Cause
-    While the reservoir lags, the full plate swing adds to the difference
-    between the stage's nodes.
+    X1 and X2 sat at +1.7 V before enable (note 5.4), and while the
+    reservoir lags, the full plate swing adds to the difference between
+    the stage's nodes.
 Fix
-    None yet. A soft start (reduced plate swing or a slower first ramp) is
-    needed.
+    The bleeders hold X1 and X2 at ground while EN is low. The start-up
+    stress itself stays open. The edge ordering of note 3.7 brought it to
+    3.80 V at tt but stalled stage 3 in a start at fast, so it is not in
+    the design. A soft start (reduced plate swing while the steps build)
+    is not designed yet.
 
 3.3 The input switch's gate lagged a falling plate
 --------------------------------------------------
@@ -229,10 +245,10 @@ Cause
     stress is about twice the swing less the stage step, and grows with
     VDDH.
 Fix
-    None yet. The input switch must conduct while its plate rises (an
-    earlier boost, or slower plate edges that the boost can follow), or
-    the swing must shrink near regulation. The aux driver needs a pull-down
-    that holds its output at ground against C_aux.
+    None in the design. The edge ordering of note 3.7 met the row at
+    every corner in steady state (regulation deck, extracted stage,
+    3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA, 2026-12-21) but is
+    not kept, because it stalls stage 3 in a start at fast.
 
 3.5 A precharged deck read its own start as stress
 --------------------------------------------------
@@ -266,6 +282,59 @@ Fix
     starts from the stalled state (VNEG -4.0 V, X1 -0.65 V) reached X1 of
     -1.87 V and VNEG of -5.41 V in 400 ns, against -0.36 V and -4.68 V
     before.
+
+3.7 Edge ordering within each stage (three attempts, not kept)
+--------------------------------------------------------------
+
+Symptom
+    The stage bench (four periods running and three skipped, 1 mA and
+    0.1 mA, schematic, 2026-12-21) read a receiving node up to 1.66 V
+    above VIN at tt and 1.96 V at fast, a delivering node up to 1.16 V
+    below VOUT, and 4.06 V (tt) and 4.44 V (fast) of stress.
+Cause
+    Each step of the sequence waits 1.2 to 1.55 ns for a round trip
+    through the detectors, the sequencer and the shifters after a plate
+    edge of 0.1 to 0.2 ns (design review R13). A floating node moves at
+    about 7 V/ns, so a weaker plate driver alone did not help (1.61 V at
+    tt, 1.88 V at fast in an exploratory run).
+Fix
+    Three attempts on the stage bench, each recorded with its figures in
+    the README. Attempt 1 ordered each stage's edges in the VDDH domain:
+    two-strength plate drivers whose rise waits for the stage's other
+    plate and goes strong once the aux plate is up, aux drivers released
+    by their own plate, break-before-make output stages and a 300 um aux
+    pull-down. It missed boost_margin at 0.1 mA (-0.016 V at fast).
+    Attempt 2 retimed the aux driver's break-before-make and moved its
+    plate trip later: stress 3.60 V (tt), 3.32 V (slow) and 3.89 V
+    (fast), excursions 0.48 to 0.80 V, junction bias 0.47 to 0.58 V, and
+    every stage row met. Attempt 3 (8 um weak plate pull-down) broke
+    boost_margin at 0.1 mA at every corner. Attempt 2 then passed the
+    regulation deck (3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA)
+    and the start-up deck at tt (3.80 V), but a start at fast stalled
+    stage 3: a plate held by the weak pull-down against C_P and the
+    reservoir hovered at the other plate's interlock level and its aux
+    plate never rose (design review C1). That start-up deck read 4.64 V,
+    -3.21 % and 93 % backward charge in the first cycles. The first-cut
+    clocking stays in the design. The attempt stays in the project's
+    history (commit d547435), and its interlock needs hysteresis, a
+    time-out or sensing of the last stage before it can return.
+
+3.8 Inner nodes of the attempt's drivers
+----------------------------------------
+
+Symptom
+    In the attempts of note 3.7, a NOR stack and the Schmitt detector's
+    inner node rose 0.48 V above VDDH (4.08 V at fast), a level-shifter
+    node was kicked 0.54 V below ground (4.14 V), and the aux output was
+    kicked 0.34 V above VDDH at its fall (3.94 V).
+Cause
+    Inputs that switch together lift a stacked inner node. The shifter's
+    node B carried less load than node A. The break-before-make gap left
+    the aux output floating.
+Fix
+    An inverter of the other plate and a plain inverter detector, equal
+    loads on both shifter nodes, and retimed pre-drivers. A dip of 0.29 V
+    below ground remained on the shifter (3.89 V at fast).
 
 4. Regulator
 ============
@@ -395,6 +464,21 @@ Fix
     None in the design. The hysteresis is part of the regulation deck's
     figures, and the one trim at tt removes its typical part. The timing
     bench ramps VNEG through the trip instead of dithering around it.
+
+4.10 The StrongARM's reset nodes go below ground
+------------------------------------------------
+
+Symptom
+    With the junction measurement extended to every n+ to substrate
+    junction, the regulation deck read 0.80 V of forward bias at tt and
+    1 mA and 0.81 V at fast and 0.1 mA, at the drains of the comparator's
+    reset NMOS (node XN against the substrate), and the start-up deck
+    0.82 V at node XP (extracted stage, 2026-12-21).
+Cause
+    Not analysed yet. The nodes are pulled to ground in reset, and an
+    edge of the clock or the input pair kicks them below it.
+Fix
+    None yet. The junction rows are listed as open.
 
 5. Benches
 ==========

@@ -97,3 +97,16 @@ node 0.29 V below ground at fast. The boost is released at a fixed plate
 level, so the margin between the node and the boosted gate follows VDDH
 and load: +0.013 V at slow and 0.1 mA, and -0.159 V at fast with VDDH at
 3.0 V and 0.1 mA, a crossing where the boost comes early.
+
+4. Status
+=========
+
+This change is not in the design. Its review (design review record,
+section 5) showed stage 3 stalling in a start at fast, and the top-level
+start-up deck at fast confirmed it (4.64 V of stress, VNEG 3.21 % off).
+The figures of section 3 are the stage bench's before the review, and
+the review measured 0.63 V of junction bias at tt and 0.758 V of
+overshoot at slow where the table gives 0.58 V and 0.71 V. The change
+stays in the project's history (commit d547435: spice/clocking.spice and
+the driver, detector, shifter and sequencer schematics) until its
+interlock is mended.

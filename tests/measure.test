@@ -350,6 +350,14 @@ test regulation-stored-energy {efficiency counts the change of stored energy} -b
     list [figure $result efficiency_pct] [format %.4f [expr {100.0 * ($load + $stored) / $input}]]
 } -result {40.4506 40.4506}
 
+test regulation-skip {-skip 1 starts the window at the second firing} -body {
+    set raw [file join $scratch regulation.raw]
+    waves::regulation $raw 2e-6 0.0
+    lassign [vneg_run regulation $regulation $raw -from 0.3u -skip 1 -periods 2] code figures output
+    regexp {window_start_s (\S+)} $output -> start
+    format %.4f [expr {$start * 1e9}]
+} -result 599.8750
+
 test regulation-too-few-periods {a window shorter than the periods asked for has no figure} -body {
     set raw [file join $scratch regulation.raw]
     waves::regulation $raw 2e-6 0.0

@@ -6,17 +6,19 @@
 # Usage: tclsh tools/vneg.tcl regulation DECK RAW ?options?
 #        tclsh tools/vneg.tcl startup DECK RAW ?options?
 #   -from SECONDS    regulation: no window starts earlier
+#   -skip N          regulation: firings after -from to leave out (0)
 #   -periods N       regulation: whole PFM periods the window must hold (1)
 #   -target VOLTS    regulation voltage (-6.0)
 #   -band PERCENT    startup: settling band around the final value (2)
-#   -final SECONDS   startup: length of the final-value window (400n)
+#   -final SECONDS   startup: length of each of the two final windows (400n)
 #
 # A regulation window runs from one firing to a later firing. A firing is a
 # CKG pulse after at least one skipped clock period, so both ends sit at the
 # same point of the PFM cycle. The efficiency counts the change of the
 # energy stored in the reservoir (the MIMs from VNEG to ground) over the
-# window as output. Start-up time is the last exit of the one-period
-# average of VNEG from the band around its final value.
+# window as output. The final value of a start-up is the mean over the
+# whole PFM periods of its last window, and start-up time is the last exit
+# of the one-period average of VNEG from the band around it.
 
 source [file join [file dirname [info script]] pumpmeas.tcl]
 
@@ -105,31 +107,59 @@ proc vneg::reservoir {deck} {
     return $total
 }
 
+# CKG pulses that follow at least one skipped clock period.
+proc vneg::firings {times clock gated} {
+    set period [pumpmeas::median_spacing [pumpmeas::rising_edges $times $clock]]
+    set result {}
+    set previous [lindex $times 0]
+    foreach pulse [pumpmeas::rising_edges $times $gated [pumpmeas::levels $clock]] {
+        if {$pulse - $previous > 1.5 * $period} {
+            lappend result $pulse
+        }
+        set previous $pulse
+    }
+    return $result
+}
+
+# Mean of values over the whole PFM periods between from and to, as
+# {mean start stop periods}; fails with fewer than one period.
+proc vneg::period_mean {times sums firings from to what} {
+    set inside {}
+    foreach firing $firings {
+        if {$firing >= $from && $firing <= $to} {
+            lappend inside $firing
+        }
+    }
+    if {[llength $inside] < 2} {
+        pumpmeas::fail [format "%s holds no whole PFM period between %.4g and %.4g s" $what $from $to]
+    }
+    set start [lindex $inside 0]
+    set stop [lindex $inside end]
+    set mean [expr {([value_at $times $sums $stop] - [value_at $times $sums $start]) / ($stop - $start)}]
+    return [list $mean $start $stop [expr {[llength $inside] - 1}]]
+}
+
 # ----------------------------------------------------------------------------
 # Regulation window
 # ----------------------------------------------------------------------------
 
 proc vneg::regulation {deck raw options} {
-    set settings [option_values $options {from 0 periods 1 target -6.0}]
+    set settings [option_values $options {from 0 skip 0 periods 1 target -6.0}]
     set capacitance [reservoir $deck]
     set data [signals $deck $raw {vneg ckg clk vddh vddl supply_high supply_low load}]
     set times [dict get $data time]
 
-    # Firings
-    set clock [dict get $data clk]
-    set period [pumpmeas::median_spacing [pumpmeas::rising_edges $times $clock]]
-    set pulses [pumpmeas::rising_edges $times [dict get $data ckg] [pumpmeas::levels $clock]]
+    # Firings after -from, less the first -skip of them
     set firings {}
-    set previous [lindex $times 0]
-    foreach pulse $pulses {
-        if {$pulse - $previous > 1.5 * $period && $pulse >= [dict get $settings from]} {
-            lappend firings $pulse
+    foreach firing [firings $times [dict get $data clk] [dict get $data ckg]] {
+        if {$firing >= [dict get $settings from]} {
+            lappend firings $firing
         }
-        set previous $pulse
     }
+    set firings [lrange $firings [expr {int([dict get $settings skip])}] end]
     set periods [expr {[llength $firings] - 1}]
     if {$periods < [dict get $settings periods]} {
-        pumpmeas::fail "the run holds $periods whole PFM period(s) after [dict get $settings from] s, not [dict get $settings periods]"
+        pumpmeas::fail "the run holds [expr {max($periods, 0)}] whole PFM period(s) after [dict get $settings from] s, not [dict get $settings periods]"
     }
     set start [lindex $firings 0]
     set stop [lindex $firings end]
@@ -182,7 +212,7 @@ proc vneg::regulation {deck raw options} {
 
 proc vneg::startup {deck raw options} {
     set settings [option_values $options {band 2 final 400e-9 target -6.0}]
-    set data [signals $deck $raw {vneg clk en}]
+    set data [signals $deck $raw {vneg ckg clk en}]
     set times [dict get $data time]
     set end [lindex $times end]
     set clock [dict get $data clk]
@@ -192,16 +222,19 @@ proc vneg::startup {deck raw options} {
         pumpmeas::fail "EN never rises"
     }
 
-    # Final value, and VNEG must have stopped moving
+    # Final value over whole PFM periods. VNEG has stopped moving when the
+    # window before agrees within the band, because at fast the regulated
+    # mean wanders by about 1.5 % over a few hundred nanoseconds.
     set sums [running_integral $times [dict get $data vneg]]
     set length [dict get $settings final]
     if {$end - 2 * $length <= $enable} {
         pumpmeas::fail "the run is too short for two final windows of $length s after enable"
     }
-    set final [expr {([value_at $times $sums $end] - [value_at $times $sums [expr {$end - $length}]]) / $length}]
-    set before [expr {([value_at $times $sums [expr {$end - $length}]] - [value_at $times $sums [expr {$end - 2 * $length}]]) / $length}]
+    set firings [firings $times $clock [dict get $data ckg]]
+    set final [lindex [period_mean $times $sums $firings [expr {$end - $length}] $end "the last window"] 0]
+    set before [lindex [period_mean $times $sums $firings [expr {$end - 2 * $length}] [expr {$end - $length}] "the window before it"] 0]
     set drift [expr {abs($final - $before) / max(abs($final), 1e-3)}]
-    if {$drift > 0.005} {
+    if {$drift > [dict get $settings band] / 100.0} {
         pumpmeas::fail [format "VNEG still moves at the end of the run (%.3g V, then %.3g V)" $before $final]
     }
 

@@ -164,6 +164,12 @@ proc waves::wells {path nets {binary 0}} {
     write_raw $path $vectors $binary
 }
 
+# Level of a 40 MHz, 1.8 V clock that is high in the first half period.
+proc waves::clock_at {time} {
+    set cycle [expr {int($time / 25e-9 + 1e-9)}]
+    return [expr {$time - $cycle * 25e-9 < 12.5e-9 - 1e-15 ? 1.8 : 0.0}]
+}
+
 # Regulation test waveform on a 0.25 ns grid. The clock runs at 40 MHz and
 # CKG pulses in the first period of every eight (a 200 ns PFM period). VNEG
 # is a triangle of 0.1 V amplitude about -6.0 V, lowest at each firing, with
@@ -179,7 +185,7 @@ proc waves::regulation {path length drift {binary 0}} {
     for {set p 0} {$p < $points} {incr p} {
         set time [expr {$p * $step}]
         set cycle [expr {int($time / 25e-9 + 1e-9)}]
-        set clock [expr {$time - $cycle * 25e-9 < 12.5e-9 - 1e-15 ? 1.8 : 0.0}]
+        set clock [clock_at $time]
         set phase [expr {fmod($time + 1e-15, 200e-9)}]
         set triangle [expr {$phase < 100e-9 ? -1.0 + $phase / 50e-9 : 3.0 - $phase / 50e-9}]
         lappend values(time) $time
@@ -200,21 +206,22 @@ proc waves::regulation {path length drift {binary 0}} {
     write_raw $path $vectors $binary
 }
 
-# Start-up test waveform on a 0.25 ns grid: EN rises at 20 ns and VNEG
-# follows the piecewise-linear shape given as {time-after-enable volts ...}.
+# Start-up test waveform on a 0.25 ns grid: EN rises at 20 ns, CKG pulses
+# in every fourth period, and VNEG follows the piecewise-linear shape given
+# as {time-after-enable volts ...}.
 proc waves::startup {path length shape} {
     set step 0.25e-9
     set points [expr {round($length / $step) + 1}]
-    set vectors {}
     set times {}
     set clock {}
+    set gated {}
     set enable {}
     set vneg {}
     for {set p 0} {$p < $points} {incr p} {
         set time [expr {$p * $step}]
-        set cycle [expr {int($time / 25e-9 + 1e-9)}]
         lappend times $time
-        lappend clock [expr {$time - $cycle * 25e-9 < 12.5e-9 - 1e-15 ? 1.8 : 0.0}]
+        lappend clock [clock_at $time]
+        lappend gated [expr {int($time / 25e-9 + 1e-9) % 4 == 0 ? [clock_at $time] : 0.0}]
         lappend enable [expr {$time >= 20e-9 ? 1.8 : 0.0}]
         set after [expr {$time - 20e-9}]
         set value 0.0
@@ -231,5 +238,6 @@ proc waves::startup {path length shape} {
         }
         lappend vneg $value
     }
-    write_raw $path [list [list time time $times] [list v(clk) voltage $clock] [list v(en) voltage $enable] [list v(vneg) voltage $vneg]]
+    write_raw $path [list [list time time $times] [list v(clk) voltage $clock] [list v(xdut.ckg) voltage $gated] \
+        [list v(en) voltage $enable] [list v(vneg) voltage $vneg]]
 }

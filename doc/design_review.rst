@@ -10,8 +10,10 @@ through the plan and reported the faults it could show (R1 to R12). A
 second reading of the plan and the specification added three more cases
 (S1 to S3). The table below keeps each case, its severity, the fix in the
 design and the run or test that checks it. Every figure comes from the
-schematic. "CI run" is the run of ``signoff run`` on a clean clone on
-2026-12-20 whose table is in section 3.1 of the README.
+schematic unless marked. In sections 2 and 3, "CI run" is the run of
+``signoff run`` on a clean clone on 2026-12-20, except where a result is
+marked as the CI run of 2026-12-21, whose table is in section 3.1 of the
+README and which simulates the extracted stage.
 
 2. Findings of the first review
 ===============================
@@ -95,24 +97,28 @@ The cases of the first review are listed below.
      - Comparator kickback into a bare SENSE node, not common-mode.
      - breaks accuracy
      - Replica path on REF, 0.52 pF on SENSE and on REF.
-     - A first-cut regulator bench, not kept, gave an offset under 0.5 mV
-       at SENSE at tt, slow and fast for codes 0, 16 and 31. In the top
-       level the trip is set by the trim code (section 3.2 of the README)
-       and the vneg_error row is met at every corner.
+     - Comparator bench on the real tap path, row comparator_offset
+       (project, within 2.9 mV), CI run of 2026-12-21: 0.25 mV tt,
+       0.13 mV slow, 0.58 mV fast. The vneg_error row is met at every
+       corner.
    * - R8
      - Trim span short with 550 Ohm steps, or with the code reversed.
      - fails the trim span
      - 570 Ohm steps at W 1.41 um, 16 steps on the small-VNEG side.
-     - The first-cut regulator bench, not kept, gave code 0 tripping at
-       -5.478 V (-8.7 %) and code 31 at -6.536 V (+8.9 %) at tt. The trim
-       row waits for the trim bench (pending).
+     - Steps are now 635 Ohm (design failures, note 4.8). Divider bench,
+       CI run of 2026-12-21: -9.43 / +10.25 % tt, -9.63 / +10.28 % slow,
+       -9.26 / +10.23 % fast; regulator bench over 20 mismatch samples at
+       tt: code 0 at -10.12 to -8.34 %, code 31 at +9.35 to +11.68 %. The
+       trim row waits for the trim bench (pending).
    * - R9
      - READY rose with no VREF; a VREF drop could overstress the PMOS
        input.
      - false status, overstress
      - READY after 32 run cycles and a skip decision; SENSE clamp.
-     - pump_ctrl RTL. Slow VREF drop: SENSE stays above -0.32 V; a 10 ns
-       drop reaches -0.56 V (failure note 4.6, open). The logic bench case
+     - pump_ctrl RTL. VREF-drop bench with 12/1 um clamps (failure note
+       4.6, run outside CI): SENSE stays above -0.3 V for drops of 600 ns or
+       longer at every corner (-0.290 V at fast), so VREF must slew at most
+       1.2 V/us; a 10 ns drop reaches -0.486 V at slow. The logic bench case
        with VREF absent is not built yet.
    * - R10
      - At 0.1 mA idle cycles make the backward ratio meaningless.
@@ -213,17 +219,18 @@ on the extracted stage.
        deliver_undershoot, at every corner and both loads. Attempt 2:
        3.60, 3.32 and 3.89 V of stress, excursions 0.48 to 0.80 V
        (schematic). Regulation deck with attempt 2: 3.60 V at tt and
-       1 mA, 3.89 V at fast and 0.1 mA (extracted stage). Landed design:
-       CI run, pending.
+       1 mA, 3.89 V at fast and 0.1 mA (extracted stage). Landed design
+       (first-cut clocking), CI run: 4.01 V tt, 3.60 V slow, 4.50 V fast;
+       stage bench 4.01, 3.63 and 4.39 V. Rows pending.
    * - R14
      - Start-up at tt: 5.31 V gate to body of MN2 of stage 1; X1 and X2
        float to +1.7 V before enable.
      - breaks stress_startup
      - 2 MOhm bleeders hold X1 and X2 at ground while EN is low (3.7 and
        3.9 mV at the operating point against +1.70 V). No soft start.
-     - Start-up deck: 5.23 V at tt with the bleeders (extracted stage,
-       run outside CI); 3.80 V with attempt 2 of R13 at tt, 4.64 V at
-       fast. Row stress_startup pending.
+     - Start-up deck with the bleeders, CI run: 5.26 V tt, 4.75 V slow,
+       5.70 V fast. With attempt 2 of R13: 3.80 V at tt, 4.64 V at fast
+       (runs outside CI). Row stress_startup pending.
    * - R15
      - Driver crossover current suspected to cost efficiency.
      - degrades efficiency
@@ -266,8 +273,8 @@ on the extracted stage.
      - Timing bench with the real clocking and pump core, the regulator
        near its trip and the synthesised controller with 3 fF plus 1 fF a
        pin on every inner net. The controller stays as it was.
-     - Row dec_setup_margin (at least 0.4 ns): 2.80 ns slow, 5.18 ns tt,
-       6.21 ns fast (schematic); CI run.
+     - Row dec_setup_margin (at least 0.4 ns), CI run: 5.09 ns tt,
+       2.71 ns slow, 6.10 ns fast.
    * - R20
      - startup_us was the first crossing of 98 % of the final value.
      - weakens startup
@@ -275,7 +282,9 @@ on the extracted stage.
        against the mean of the last 250 ns; no figure while VNEG moves.
      - Measurement tests startup-ramp (0.4051 us) and startup-overshoot
        (0.5166 us, where the first crossing is near 0.19 us), and
-       startup-still-moving, which has no figure.
+       startup-still-moving, which has no figure. CI run: 0.79 us tt,
+       1.07 us slow, 1.90 us fast, where the regulated mean wanders by
+       about 1.5 % and the average leaves the band late.
    * - R21
      - The comparator's decisions depended on the time step, and the
        start-up deck ran at a coarser step than the regulation deck.
@@ -295,7 +304,7 @@ on the extracted stage.
        cycle in the fifth running cycle with and without -first 4, -from,
        binary copies of the known cases, and waveforms that stop before
        the deck's stop time. Both tools now read that stop time.
-     - make measure-test: 44 of 44 pass.
+     - make measure-test: 45 of 45 pass in the CI run.
    * - R23
      - Each main-switch junction was counted twice (MOS areas and the
        NPN's cje), the NPN's cjc gave each p-well 0.9 pF, and no plate
@@ -316,9 +325,13 @@ on the extracted stage.
      - Window from one firing to a later firing, at least two whole PFM
        periods; the change of the reservoir's stored energy counts as
        output; no figure over a shorter window.
-     - Measurement tests regulation-known (mean, 200 mV ripple, 35.9712 %)
-       and regulation-stored-energy (40.4506 %); the same first-cut design
-       read 33.4 % at tt and 0.1 mA.
+     - Measurement tests regulation-known (mean, 200 mV ripple, 35.9712 %),
+       regulation-stored-energy (40.4506 %) and regulation-skip; the same
+       first-cut design read 33.4 % at tt and 0.1 mA. The window leaves out
+       the first firing after the precharged state, whose boosted gates
+       start from .ic values (3.65 % of backward charge at slow and 0.1 mA
+       in a CI run where the later firings read at most 0.93 %). CI run:
+       efficiency 35.77 % tt, 34.68 % slow, 34.66 % fast.
 
 5. Review of the stage sequencing change
 ========================================

@@ -9,7 +9,8 @@ Section II.B) pump charge out of a 400 pF MIM reservoir. Every NMOS of the
 cell sits in its own deep n-well on VDDH, and its body is switched to the
 lower of its channel terminals. A res_high_po divider with 5-bit trim, a
 PMOS-input StrongARM comparator and a synthesised controller regulate VNEG
-by running or skipping whole pump cycles.
+by running or skipping whole pump cycles. The pump stage is drawn in Magic,
+and every top-level run simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -47,7 +48,7 @@ The top-level ports are listed below.
 | VDDH | supply | 3.0 to 3.6 V | drivers, shifters, detectors, deep n-wells |
 | VDDL | supply | 1.62 to 1.98 V | logic, comparator, phase generator |
 | GND | ground | 0 V | substrate |
-| VREF | input | 1.2 V | divider current (10 uA); must be valid before EN |
+| VREF | input | 1.2 V | divider current (10 uA); must be valid before EN and slew at most 1.2 V/us (section 3.4) |
 | CLK | input | 40 MHz | one pump cycle per period |
 | EN | input | VDDL logic | asynchronous, synchronised inside |
 | TRIM[4:0] | input | VDDL logic | code 15 at tt (section 3.2); a higher code gives a more negative VNEG |
@@ -58,49 +59,67 @@ The top-level ports are listed below.
 
 ### 3.1 Rows of the specification
 
-Every figure below comes from the schematic, because no block is drawn
-yet. All come from one CI run on a clean clone (`.ci/run`, which runs
-`signoff run signoff/drawdownpump.toml`) on 2026-12-20, whose verdict was
-SIGNOFF OPEN. Corners are tt (3.3 V, 1.8 V, 27 C), slow (ss, res and cap
-low, 3.0 V, 1.62 V, 0 C) and fast (ff, res and cap high, 3.6 V, 1.98 V,
-70 C). Where a row is judged at two loads the table gives 1 mA / 0.1 mA.
-The gate_lead, boost_margin and junction_forward rows are the project's
-own. Every row that is missed or not built stands in `signoff/pending`
-with its reason. The specification judges vneg_error, ripple,
-backward_charge and efficiency on the extracted pump; until the stages are
-drawn they are judged on the schematic. The table below gives the worst
-figure of each row at each corner, with "CI" for the run named above.
+All figures below come from one CI run on a clean clone (`.ci/run`, which
+runs `signoff run` on signoff/pump_stage.toml and signoff/drawdownpump.toml)
+on 2026-12-21, whose verdicts were SIGNOFF PASS for pump_stage and
+SIGNOFF OPEN for drawdownpump. The top-level decks (startup, regulation,
+noload, timing) and the stage bench simulate the extracted pump stage with
+every other block from its schematic; signoff's own table says "schematic"
+for all of them, because a configuration of kind models cannot tell the
+two apart. The regulator benches are schematic. Corners are tt (3.3 V,
+1.8 V, 27 C), slow (ss, res and cap low, 3.0 V, 1.62 V, 0 C) and fast (ff,
+res and cap high, 3.6 V, 1.98 V, 70 C). Where a row is judged at two loads
+the table gives 1 mA / 0.1 mA. Rows below the specification's are the
+project's own. Every row that is missed or not built stands in
+`signoff/pending` with its reason. The table below gives the worst figure
+of each row at each corner.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | within +-3 % | -0.71 % |  |  | CI, startup deck | schematic | met |
-| function_corners | within +-3 % | -0.71 % | -0.87 % | -0.69 % | CI, startup deck | schematic | met |
-| vneg_error | within +-3 % | -1.11 / 1.09 % | -1.32 / 0.22 % | -0.66 / 1.79 % | CI, regulation deck | schematic | met |
-| ripple | at most 300 mV | 165 mV | 118 mV | 197 mV | CI, regulation deck | schematic | met |
-| backward_charge | at most 2 % | 0.58 / 0.76 % | 0.81 / 1.09 % | 0.46 / 0.58 % | CI, regulation deck | schematic | met |
-| startup | at most 10 us | 0.83 us | 1.42 us | 0.67 us | CI, startup deck | schematic | met |
-| stress_startup | at most 4.0 V | 5.31 V | 4.42 V | 5.71 V | CI, startup deck | schematic | missed |
-| stress_steady | at most 4.0 V | 4.05 / 4.14 V | 3.62 / 3.62 V | 4.47 / 4.62 V | CI, regulation deck | schematic | missed |
-| dnw_startup | at most 0 V | -1.01 V | -0.58 V | -1.82 V | CI, startup deck | schematic | met |
-| dnw_steady | at most 0 V | -2.83 / -2.98 V | -2.71 / -2.77 V | -2.89 / -3.09 V | CI, regulation deck | schematic | met |
-| efficiency | at least 30 % | 36.9 % | 35.0 % | 35.9 % | CI, regulation deck | schematic | met |
-| efficiency_typical (stretch) | at least 45 % | 36.9 % |  |  | CI, regulation deck | schematic | missed |
-| idle_current | at most 150 uA | 43.4 uA |  |  | CI, noload deck | schematic | met |
-| junction_forward_startup | at most 0.5 V | 0.87 V | 0.90 V | 0.80 V | CI, startup deck | schematic | missed |
-| junction_forward_steady | at most 0.5 V | 0.86 / 0.83 V | 0.86 / 0.85 V | 0.80 / 0.78 V | CI, regulation deck | schematic | missed |
-| gate_lead | at most 0.7 V | 0.59 V | 0.52 V | 0.67 V | CI, stage bench | schematic | met |
-| boost_margin | at least 0 V | 0.96 V | 0.77 V | 1.16 V | CI, stage bench | schematic | met |
+| function_typical | within +-3 % | -0.83 % |  |  | CI, startup | extracted stage | met |
+| function_corners | within +-3 % | -0.83 % | -0.87 % | -0.80 % | CI, startup | extracted stage | met |
+| vneg_error | within +-3 % | -1.16 % / 0.22 % | -1.57 % / -0.30 % | -0.83 % / 0.71 % | CI, regulation | extracted stage | met |
+| ripple | at most 300 mV | 165 mV | 153 mV | 210 mV | CI, regulation | extracted stage | met |
+| backward_charge | at most 2 % | 0.63 % / 0.65 % | 0.90 % / 0.93 % | 0.49 % / 0.51 % | CI, regulation | extracted stage | met |
+| startup | at most 10 us | 0.79 us | 1.07 us | 1.90 us | CI, startup | extracted stage | met |
+| stress_startup | at most 4.0 V | 5.26 V | 4.75 V | 5.70 V | CI, startup | extracted stage | missed |
+| stress_steady | at most 4.0 V | 4.01 V / 4.01 V | 3.60 V / 3.60 V | 4.50 V / 4.48 V | CI, regulation | extracted stage | missed |
+| dnw_startup | at most 0 V | -1.77 V | -1.72 V | -1.78 V | CI, startup | extracted stage | met |
+| dnw_steady | at most 0 V | -2.79 V / -2.79 V | -2.67 V / -2.68 V | -2.85 V / -2.86 V | CI, regulation | extracted stage | met |
+| efficiency | at least 30 % | 35.77 % | 34.68 % | 34.66 % | CI, regulation | extracted stage | met |
+| efficiency_typical | at least 45 % (stretch) | 35.77 % |  |  | CI, regulation | extracted stage | missed (stretch) |
+| idle_current | at most 150 uA | 40.3 uA |  |  | CI, noload | extracted stage | met |
+| junction_forward_startup | at most 0.5 V | 0.80 V | 0.84 V | 0.82 V | CI, startup | extracted stage | missed |
+| junction_forward_steady | at most 0.5 V | 0.80 V / 0.80 V | 0.81 V / 0.81 V | 0.81 V / 0.80 V | CI, regulation | extracted stage | missed |
+| gate_lead | at most 0.7 V | 0.57 V / 0.57 V | 0.50 V / 0.50 V | 0.64 V / 0.64 V | CI, stage | extracted stage | met |
+| boost_margin | at least 0 V | 0.99 V / 0.75 V | 0.80 V / 0.58 V | 1.15 V / 0.95 V | CI, stage | extracted stage | met |
+| stress_stage | at most 4.0 V | 4.01 V / 4.01 V | 3.63 V / 3.63 V | 4.39 V / 4.39 V | CI, stage | extracted stage | missed |
+| receive_overshoot | at most 0.5 V | 1.64 V / 1.47 V | 1.35 V / 1.09 V | 1.95 V / 1.84 V | CI, stage | extracted stage | missed |
+| deliver_undershoot | at most 0.5 V | 1.02 V / 0.86 V | 0.87 V / 0.63 V | 1.15 V / 1.03 V | CI, stage | extracted stage | missed |
+| dec_setup_margin | at least 0.4 ns | 5.09 ns | 2.71 ns | 6.10 ns | CI, timing | extracted stage | met |
+| comparator_offset | within +-2.9 mV | 0.25 mV | 0.13 mV | 0.58 mV | CI, comparator | schematic | met |
+| divider_span_low | at most -8 % | -9.43 % | -9.63 % | -9.26 % | CI, divider | schematic | met |
+| divider_span_high | at least 8 % | 10.25 % | 10.28 % | 10.23 % | CI, divider | schematic | met |
+| regulator_span_low | at most -8 % every sample | -10.12 to -8.34 % (20 samples) |  |  | CI, regulator | schematic | met |
+| regulator_span_high | at least 8 % every sample | 9.35 to 11.68 % (20 samples) |  |  | CI, regulator | schematic | met |
+| pumped (pump_stage.toml) | at least 75 % | 83.17 % | 81.96 % | 84.07 % | CI, pump_stage | extracted stage | met |
 | untrimmed (stretch), trim |  |  |  |  | none | none | not built |
 | model_agreement |  |  |  |  | none | none | not built |
 | logic_bench, logic_reset |  |  |  |  | none | none | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast |  |  |  |  | none | none | not built |
 
-The three missed rows of stress and junction bias share one cause. A
-rising plate lifts its pumping node past VIN by the swing less the stage
-step before the aux boost turns the input switch on, and the body switches
-act only a threshold after their node passes a terminal. The design
-failures record (notes 3.1, 3.2 and 3.4) gives the figures and the
-candidate fixes.
+
+The stress, junction and excursion rows share one cause. A rising plate
+lifts its pumping node past VIN by the swing less the stage step before the
+aux boost turns the input switch on (design review R13). The edge ordering
+that met the stress rows in steady state stalled a start at fast and did
+not land (section 3.3, design failures note 3.7). The junction rows also
+read the aux drivers' outputs and the StrongARM's reset nodes below ground
+(notes 3.1 and 4.10). At fast the regulated mean wanders by about 1.5 %
+over a few hundred nanoseconds, so the one-period average leaves the 2 %
+band until 1.90 us; the startup row still holds. The backward charge of
+the first 20 start-up cycles reads 0.60 % at tt, 0.77 % at slow and 0.56 %
+at fast (no row reads it).
 
 ### 3.2 Trim code
 
@@ -108,9 +127,9 @@ Until the trim bench exists, the typical code comes from a sweep of codes
 14 to 18 with the regulation deck at tt (`signoff sim
 signoff/drawdownpump.toml regulation --corner tt --at trim_code=14,15,16,17,18`,
 schematic, run outside CI on 2026-12-20). That run had 45 um clamps,
-1.22 pF aux capacitors and a 200 ps step, which reads ripple high (design
-failures, note 1.6) but the mean within 0.1 %. The table below lists the
-mean VNEG error.
+1.22 pF aux capacitors, 570 Ohm trim steps and a 200 ps step, which reads
+ripple high (design failures, note 1.6) but the mean within 0.1 %. The
+table below lists the mean VNEG error.
 
 | Code | 1 mA | 0.1 mA |
 |---|---|---|
@@ -121,81 +140,184 @@ mean VNEG error.
 | 18 | +1.15 % | +2.93 % |
 
 Code 15 gives the smallest error over both loads and is the code of
-`benches/trim.spice`. The CI run above, with the final sizes, reads
--1.11 % and +1.09 % at tt with it.
+`benches/trim.spice`. The trim step is now 635 Ohm (design failures, note
+4.8), which moved the static trip of code 15 from about -0.65 % to
+-0.72 % (divider bench, tt). The sweep has not been repeated.
 
 ### 3.3 Stage benches
 
-The stage bench drives the three pump stages from the real clocking chain
-with every period running (CKG tied to CLK). Its figures are the rows
-gate_lead and boost_margin above. The stall bench starts the same circuit
-from the state in which stage 1 stalled at slow with the first aux
-capacitors (VNEG -4.0 V, X1 -0.65 V) and is run by hand. At slow it reaches
-X1 of -1.87 V and VNEG of -5.41 V after 400 ns (`signoff sim
-signoff/drawdownpump.toml stall --corner slow`, schematic, 2026-12-20).
+The stage bench drives the three pump stages (extracted) from the real
+clocking (schematic) with CKG running four periods and skipping three,
+through 50 Ohm, at 1 mA and 0.1 mA. Every figure is the worst over every
+edge of every branch of the three stages in the window from 105 to
+455 ns, and the bench prints none unless all 70 measures exist. Its rows
+are gate_lead, boost_margin, stress_stage, receive_overshoot and
+deliver_undershoot (section 3.1).
+
+The three recorded attempts at ordering each stage's edges in the VDDH
+domain (design review R13, design failures note 3.7) gave the figures
+below on the stage bench, schematic stage, on 2026-12-21. Each cell is the
+worst of 1 mA and 0.1 mA. "Before" is the first-cut clocking, which is
+the landed design.
+
+| Run | Corner | Node above VIN | Node below VOUT | Boost margin | Stress | Junction |
+|---|---|---|---|---|---|---|
+| before | tt | 1.66 V | 1.01 V | 0.79 V | 4.06 V | 0.85 V |
+| before | slow | 1.37 V | 0.87 V | 0.61 V | 3.63 V | 0.87 V |
+| before | fast | 1.96 V | 1.16 V | 0.97 V | 4.44 V | 0.79 V |
+| attempt 1 | fast | 0.79 V | 0.61 V | -0.016 V | 3.94 V | 0.49 V |
+| attempt 2 | tt | 0.75 V | 0.65 V | 0.028 V | 3.61 V | 0.58 V |
+| attempt 2 | slow | 0.71 V | 0.66 V | 0.013 V | 3.32 V | 0.58 V |
+| attempt 2 | fast | 0.80 V | 0.61 V | 0.045 V | 3.89 V | 0.49 V |
+| attempt 3 | all | 0.51 to 0.69 V | 0.27 to 0.53 V | -0.06 V | 3.90 V | 0.56 V |
+
+Attempt 2 also met the stress rows in the regulation deck with the
+extracted stage (3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA), but a
+start at fast stalled stage 3 (4.64 V, VNEG 3.21 % off, design review C1),
+so it did not land. The capability bench (`stage_capability`, every
+period, 2 us, slow, 1 mA, run by hand) reached an unregulated VNEG of
+-6.746 V with attempt 2 and -6.667 V with the first-cut netlist, against
+the -6.4 V that section 4.1 of the architecture asks for.
+
+### 3.4 Regulator benches and mismatch
+
+The comparator bench drives the regulator from VNEG through 50 Ohm and
+loads DEC with the two controller cells that read it. The divider bench
+sweeps VNEG with the comparator in reset. Both run in CI at every corner;
+the figures below are from runs outside CI on 2026-12-21 (schematic).
+
+| Corner | Offset | Decision time | Code 0 | Code 16 | Code 31 |
+|---|---|---|---|---|---|
+| tt | 0.249 mV | 0.80 ns | -9.43 % | -0.08 % | +10.25 % |
+| slow | 0.127 mV | 1.41 ns | -9.63 % | -0.18 % | +10.28 % |
+| fast | 0.581 mV | 0.54 ns | -9.26 % | +0.01 % | +10.23 % |
+
+The regulator bench finds the VNEG trip by bisection at codes 15, 0, 31
+and 16 for each of 20 fixed-seed mismatch samples at tt (CI). In a run
+outside CI on 2026-12-21 the trip at code 15 ranged from -1.48 to +0.52 %,
+the comparator offset had a sigma of 4.3 mV, code 0 tripped between
+-10.12 and -8.34 % and code 31 between +9.35 and +11.68 %, so the span
+rows (at least -8 % and +8 %) hold for every sample, with little margin
+at the low end. The untrimmed trip error at code 16 ranged from -0.89 to
++1.16 % (sigma 0.54 %), inside the specification's stretch of +-4 %; the
+stretch row itself waits for the trim bench on the model. The whole run
+took 296 CPU seconds.
+
+A VREF drop from 1.2 V to 0 V keeps SENSE above -0.3 V when it takes
+600 ns or longer (-0.290 V at fast, the worst corner; vref_drop bench, run
+by hand), so VREF must not slew faster than 1.2 V/us. A 10 ns drop reaches
+-0.486 V at slow.
+
+### 3.5 Drawn pump stage
+
+`layout/pump_stage.tcl` draws one stage in Magic from the kit's device
+generators, wired by explicit coordinates. The two 4 x 4 C_P arrays sit on
+top, a met3 channel below them, then the six deep n-well tubs, each with
+its main switch and two body switches inside a p+ ring and an n+ ring,
+and C_aux at the outer ends. Branch B mirrors branch A. The stage is
+277.33 x 214.25 um (59,418 um2) with its substrate ring.
+
+![pump_stage layout](doc/pump_stage_layout.png)
+
+`signoff/pump_stage.toml` signs the stage off on its own: zero DRC errors
+(KLayout deck and Magic's rules; density and antenna rules are not run),
+LVS match (22 devices, 18 ports), the planted missing-via fault caught by
+LVS, and the row pumped (VOUT below ground over VDDH after 40 cycles from
+rest into 28 pF and 3 kOhm, at least 75 %): 83.17 % tt, 81.96 % slow,
+84.07 % fast (extracted, run outside CI on 2026-12-21). The extraction
+gives N1 and N2 1.51 pF each (1.29 pF of it to their plates, the MIM
+fringe) and G1 and G2 0.17 pF; the bottom plate to substrate is 0.8 % of
+C_P. The picture is generated by `layout/render.py` (`make
+doc/pump_stage_layout.png`).
+
+Every top-level deck simulates the extracted stage: drawdownpump.toml
+lists only leaf cells, pump_stage with its layout, and the benches include
+the SPICE levels above it.
 
 ## 4. Simulation time
 
-The top level holds about 1,100 MOS, 36 NPNs and the divider. KLU stops
-this netlist at its first step (design failures, note 1.1), so every deck
-runs the default solver on one thread and saves only the vectors that its
-measurements read. At slow, a start-up deck of 2 us at a 50 ps step took
-16.9 CPU minutes, 8.5 CPU minutes per simulated microsecond. At tt the
-regulation deck (2 us) took 15.7 CPU minutes at 50 ps and 11.5 at 100 ps.
-Those runs shared the machine with one to three others, and with 8 runs
-on the 8 cores each run takes about 1.4 times as long again. Each deck's
-length is set from these rates so that no run reaches signoff's 30-minute
-limit.
-
-The table below lists each bench's wall time in the CI run of section 3.1,
-with the machine's 8 cores shared by up to 8 runs.
+The top level holds about 900 MOS (359 of them in the synthesised
+controller), 36 NPNs, the divider and the extracted stage. Every deck runs
+one thread and saves only the vectors that its measurements read. KLU now
+runs this netlist but was no faster (design failures, note 1.1). The table
+below lists the wall time of each run in the CI run of section 3.1, with
+the machine's 8 cores shared by up to 8 runs.
 
 | Bench | Simulated | Step | tt | slow | fast |
 |---|---|---|---|---|---|
-| startup | 2.5 us | 100 ps | 22.0 min | 24.9 min | 19.6 min |
-| regulation, 1 mA | 2.0 us | 50 ps | 21.8 min | 22.6 min | 20.8 min |
-| regulation, 0.1 mA | 2.0 us | 50 ps | 19.1 min | 19.0 min | 15.8 min |
-| noload | 1.2 us | 50 ps | 9.7 min | | |
-| stage | 250 ns | 100 ps | 0.5 min | 0.5 min | 0.5 min |
+| startup | 2.0 us | 100 ps | 21.1 min | 22.9 min | 19.5 min |
+| regulation, 1 mA | 0.6 us | 50 ps | 8.2 min | 8.6 min | 7.7 min |
+| regulation, 0.1 mA | 2.7 us | 50 ps | 29.9 min | 30.5 min | 30.0 min |
+| noload | 1.2 us | 50 ps | 13.3 min | | |
+| timing | 360 ns | 50 ps | 4.5 min | 4.7 min | 4.1 min |
+| stage, each load | 460 ns | 100 ps | 1.2 to 1.4 min | 1.4 to 1.6 min | 1.1 to 1.3 min |
+| comparator | | 50 ps | 0.7 min | 0.8 min | 0.6 min |
+| divider | DC | | 0.3 min | 0.4 min | 0.2 min |
 
-The whole CI run took 36 minutes of wall time.
+The whole CI run took 41 minutes of wall time and 231.7 CPU minutes,
+against the 200 that a 2-core machine allows within CI's 120 minutes, and
+the light-load regulation runs took 30 minutes with 8 runs on the machine,
+against 25. Both are open (`ci-time` in signoff/pending). The light-load
+runs are long because the window needs two whole PFM periods after the
+second firing, and a PFM period lasts up to 0.8 us at 0.1 mA. signoff's
+time-outs are doubled (`patience = 2`) so that these runs finish.
+
+The step of the decks was checked outside CI on 2026-12-21, with the
+first-cut clocking and the extracted stage. The regulation deck at fast
+and 1 mA gave -0.756 and -0.759 % of error, 197.1 and 197.2 mV of ripple
+and 35.67 and 35.60 % of efficiency at 25 and 50 ps. The start-up deck at
+tt gave 0.806 and 0.804 us, -0.69 and -0.85 % and 5.23 V of stress at 50
+and 100 ps, so the start-up deck keeps 100 ps.
 
 ## 5. Build and test
 
 The project needs the machine's ngspice 45, xschem, Yosys (with read_slang),
-tclsh with tcllib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+Magic, Netgen, KLayout, tclsh with tcllib, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last
+line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves, synthesises pump_ctrl, writes the saved-vector list and runs the typical start-up (`signoff sim ... startup --corner tt`) |
-| `make test` | what CI runs: the build, the measurement tests and `signoff run signoff/drawdownpump.toml` |
-| `make measure-test` | known-answer tests of the backward-charge and stress measurements |
-| `signoff sim signoff/drawdownpump.toml BENCH --corner tt` | one bench at one corner while designing (startup, regulation, noload, stage, stall) |
+| `make` | netlists the leaves, synthesises pump_ctrl, draws and extracts the pump stage, writes the saved-vector list and runs the typical start-up |
+| `make test` | what CI runs: the build, the measurement tests, `signoff run signoff/pump_stage.toml` and `signoff run signoff/drawdownpump.toml` |
+| `make measure-test` | known-answer tests of the pump measurements |
+| `make layout` | the drawn stage in `build/layout/` (GDS and Magic views) |
+| `make crossings` | the stage, timing and divider benches at the corner crossings of `benches/crossings.toml`, outside CI |
+| `signoff sim signoff/drawdownpump.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI runs `bash .ci/run`, which installs its Debian packages, prints
-`signoff/pending` and calls `make test`.
+`signoff/pending`, calls `make test`, and then prints the CPU time of all
+its runs and repeats signoff's verdict as its last line.
 
 ## 6. Measurements
 
-The backward-charge and stress measurements are product code in Tcl
-(`tools/`). They read the deck that was simulated, flatten it, and find the
-twelve main switches and every MOS by their terminals, so renamed devices
-of an extracted stage are still found. A pumping node is a net with a large
-MIM to a non-ground net that reaches two chain nodes (ground, X1, X2 or
-VNEG) through MOS channels; the chain order from ground tells input from
-output switches. ngspice reports the drain current of a reversed kit MOS as
-a magnitude, so the direction of each switch current is taken from its
-drain and source voltages. A main switch without a vertical NPN on each
-n+ terminal fails the measurement. Backward charge counts only cycles in which CKG
-pulsed, each lasting one CLK period from the CKG edge. Stress is the largest
-voltage between two terminals of any MOS; the deep n-well and junction
-figures are forward biases and negative when healthy. The list of saved
-vectors is generated from the same netlist by `tools/saves.tcl`, and a
-measurement fails when a vector it needs is missing. Tests with their
-inputs in `tests/cases/` run with `make measure-test`.
+The pump measurements are product code in Tcl (`tools/`). They read the
+deck that was simulated, flatten it, and find the twelve main switches and
+every MOS by their terminals, so the renamed devices of the extracted
+stage are found. MIM units between the same two nets are added up, and a
+pumping node is a net with more than 5 pF of MIM to a non-ground net that
+reaches two chain nodes (ground, X1, X2 or VNEG) through MOS channels; the
+chain order from ground tells input from output switches. Fingers that
+join the same pumping node to the same chain node are one switch, and
+their currents are added. ngspice reports the drain current of a reversed
+kit MOS as a magnitude, so the direction of each current is taken from
+its drain and source voltages. A main switch without a vertical NPN on
+each n+ terminal fails the measurement.
+
+| Tool | Figures |
+|---|---|
+| `tools/vneg.tcl regulation` | mean error, ripple and efficiency over whole PFM periods, from one firing to a later one; the change of the reservoir's stored energy counts as output |
+| `tools/vneg.tcl startup` | start-up time as the last exit of the one-period average of VNEG from the 2 % band, and the final error |
+| `tools/backward.tcl` | worst backward over forward charge of a main switch in a cycle in which CKG pulsed |
+| `tools/stress.tcl` | largest voltage between two terminals of any MOS, deep n-well forward bias, and the forward bias of every NMOS n+ junction to its p-well or to the substrate |
+
+Every tool fails when the waveform stops before the deck's stop time, a
+vector it needs is missing, or the window holds too little. The deep
+n-well and junction figures are negative when healthy. The list of saved
+vectors is generated from the same netlist, with the extracted stage, by
+`tools/saves.tcl`. The tests and their inputs in `tests/cases/` run with
+`make measure-test`.
 
 ## 7. Documents
 
@@ -203,4 +325,6 @@ inputs in `tests/cases/` run with `make measure-test`.
   check them.
 - `doc/failures.rst`: design failures met so far, with symptom, cause and
   fix.
+- `doc/stage_sequence.rst`: the edge ordering within each stage that was
+  tried for design review R13 and did not land.
 - `signoff/pending`: every open row and every part not yet built.

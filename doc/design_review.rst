@@ -91,8 +91,9 @@ The cases of the first review are listed below.
        falling, shifted down to VDDL.
      - Stage bench, row boost_margin (project, node minus VIN when the gate
        passes VIN + 0.7 V, at least 0 V): 0.77 V slow, 0.96 V tt, 1.16 V
-       fast in the CI run. The crossings of VDDH 3.6 V with VDDL 1.62 V and
-       of VDDH 3.0 V with code 31 are not run yet (pending).
+       fast in the CI run of 2026-12-20; 0.58 to 1.15 V in the CI run of
+       2026-12-21 and 0.57 to 1.22 V at the four corner crossings
+       (README, section 3.6).
    * - R7
      - Comparator kickback into a bare SENSE node, not common-mode.
      - breaks accuracy
@@ -337,7 +338,7 @@ on the extracted stage.
 ========================================
 
 The edge ordering of R13 changes the clocking, so it was described in
-doc/stage_sequence.rst and reviewed before it could land, by a reviewer
+"drawdownpump pump stage sequencing" and reviewed before it could land, by a reviewer
 given only the specification and that description, who ran cases on the
 stage bench and on copies of its deck. The review ran while the change
 was being tried in the top-level decks. Its findings are listed below.

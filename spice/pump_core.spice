@@ -39,7 +39,7 @@ XRB1 X1 GND GND sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
 XRB2 X2 GND GND sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
 
 * ----------------------------------------------------------------------------
-* Wells of every stage
+* Wells and bottom plates of every stage
 * ----------------------------------------------------------------------------
 
 * Each NMOS sits in its own p-well and deep n-well, tied from here through the
@@ -61,83 +61,46 @@ XRB2 X2 GND GND sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
 * resistance and a perimeter, so the perimeter of each ps2dn is folded into its
 * area at the kit's sidewall-to-area capacitance ratio (10.5 um) and perim is 0.
 
-* stage 1
-XS1MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN2D VDDH S1_BO1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN2S VDDH S1_BO1  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS1MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN1D VDDH S1_BO2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN1S VDDH S1_BO2  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS1MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN5D VDDH S1_BI1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN5S VDDH S1_BI1  GND    GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS1MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN4D VDDH S1_BI2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN4S VDDH S1_BI2  GND    GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS1MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN3D VDDH S1_BC1  S1_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN3S VDDH S1_BC1  S1_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS1MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ1MN6D VDDH S1_BC2  S1_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ1MN6S VDDH S1_BC2  S1_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XW1 GND  X1   S1_N1 S1_N2 S1_G1 S1_G2 S1_BO1 S1_BO2 S1_BI1 S1_BI2 S1_BC1 S1_BC2
++ PA1 PB1 AA1 AB1 VDDH GND stage_parasitics
+XW2 X1   X2   S2_N1 S2_N2 S2_G1 S2_G2 S2_BO1 S2_BO2 S2_BI1 S2_BI2 S2_BC1 S2_BC2
++ PA2 PB2 AA2 AB2 VDDH GND stage_parasitics
+XW3 X2   VNEG S3_N1 S3_N2 S3_G1 S3_G2 S3_BO1 S3_BO2 S3_BI1 S3_BI2 S3_BC1 S3_BC2
++ PA3 PB3 AA3 AB3 VDDH GND stage_parasitics
 
-* stage 2
-XS2MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN2D VDDH S2_BO1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN2S VDDH S2_BO1  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS2MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN1D VDDH S2_BO2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN1S VDDH S2_BO2  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS2MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN5D VDDH S2_BI1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN5S VDDH S2_BI1  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS2MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN4D VDDH S2_BI2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN4S VDDH S2_BI2  X1     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS2MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN3D VDDH S2_BC1  S2_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN3S VDDH S2_BC1  S2_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS2MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ2MN6D VDDH S2_BC2  S2_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ2MN6S VDDH S2_BC2  S2_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-
-* stage 3
-XS3MN2 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN2D VDDH S3_BO1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN2S VDDH S3_BO1  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS3MN1 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN1D VDDH S3_BO2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN1S VDDH S3_BO2  VNEG   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS3MN5 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN5D VDDH S3_BI1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN5S VDDH S3_BI1  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS3MN4 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN4D VDDH S3_BI2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN4S VDDH S3_BI2  X2     GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS3MN3 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN3D VDDH S3_BC1  S3_G1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN3S VDDH S3_BC1  S3_N1  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
-XS3MN6 GND     VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
-XQ3MN6D VDDH S3_BC2  S3_G2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
-XQ3MN6S VDDH S3_BC2  S3_N2  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+.ends pump_core
 
 * ----------------------------------------------------------------------------
-* Bottom plates
+* Wells and bottom plates of one stage
 * ----------------------------------------------------------------------------
+
+* Device labels follow pump_stage. Benches that drive a stage from sources
+* use this subcircuit too, so that the stage keeps its junctions.
+.subckt stage_parasitics VIN VOUT N1 N2 G1 G2 BO1 BO2 BI1 BI2 BC1 BC2
++ PA PB AA AB VDDH GND
+XSMN2 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN2D VDDH BO1  N1   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN2S VDDH BO1  VOUT GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XSMN1 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN1D VDDH BO2  N2   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN1S VDDH BO2  VOUT GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XSMN5 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN5D VDDH BI1  N1   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN5S VDDH BI1  VIN  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XSMN4 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN4D VDDH BI2  N2   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN4S VDDH BI2  VIN  GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XSMN3 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN3D VDDH BC1  G1   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN3S VDDH BC1  N1   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
+XSMN6 GND  VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=2403 perim=0
+XQMN6D VDDH BC2  G2   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=11 mult=11
+XQMN6S VDDH BC2  N2   GND sky130_fd_pr__npn_05v5_W1p00L2p00 m=15 mult=15
 
 * The MIM model has no met3 bottom plate to substrate. About 2 % of each
 * capacitor stands on its driven plate until extraction gives it.
-XBPA1 PA1 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBPB1 PB1 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBPA2 PA2 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBPB2 PB2 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBPA3 PA3 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBPB3 PB3 GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
-XBAA1 AA1 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-XBAB1 AB1 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-XBAA2 AA2 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-XBAB2 AB2 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-XBAA3 AA3 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-XBAB3 AB3 GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
-
-.ends pump_core
+XBPA PA GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBPB PB GND sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
+XBAA AA GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+XBAB AB GND sky130_fd_pr__cap_mim_m3_1 W=4.2  L=4.2  MF=1 m=1
+.ends stage_parasitics

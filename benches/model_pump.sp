@@ -59,15 +59,15 @@ Iload   0  vneg  1m
 set num_threads=1
 
 * No comparator runs here, so the stage bench's 100 ps serves.
-tran 100p 405n
+tran 100p 280n
 
-* Three windows of four whole periods each, after two periods in which the
+* Three windows of three whole periods each, after two periods in which the
 * flying capacitors find their levels
-meas tran vneg_window1 avg v(vneg) from=105n to=205n
-meas tran vneg_window2 avg v(vneg) from=205n to=305n
-meas tran vneg_window3 avg v(vneg) from=305n to=405n
-meas tran x1_window3 avg v(xcore.x1) from=305n to=405n
-meas tran x2_window3 avg v(xcore.x2) from=305n to=405n
+meas tran vneg_window1 avg v(vneg) from=55n to=130n
+meas tran vneg_window2 avg v(vneg) from=130n to=205n
+meas tran vneg_window3 avg v(vneg) from=205n to=280n
+meas tran x1_window3 avg v(xcore.x1) from=205n to=280n
+meas tran x2_window3 avg v(xcore.x2) from=205n to=280n
 echo "vneg_window1 = $&vneg_window1"
 echo "vneg_window2 = $&vneg_window2"
 echo "vneg_window3 = $&vneg_window3"

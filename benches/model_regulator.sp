@@ -24,8 +24,9 @@ alter @vsample[pulse] = [ 0 $high_level 3n 150p 150p 4.45n 25n ]
 * Static trip of every code
 * ----------------------------------------------------------------------------
 
-* Two operating points with SAMPLE low give SENSE less REF against VNEG,
-* which is linear here; the trip is its zero.
+* Operating points with SAMPLE low give SENSE less REF against VNEG; the
+* trip is its zero.
+let static_trips = vector(32)
 let code = 0
 while code < 32
   let bit = code - 2 * floor(code / 2)
@@ -39,22 +40,33 @@ while code < 32
   let bit = floor(code / 16) - 2 * floor(code / 32)
   alter @vtrim4[dc] = bit * $high_level
 
-  alter @vvneg[dc] = -6.0
-  op
-  let difference = v(xreg.sense) - v(xreg.ref)
-  set first = "$&difference"
-  let string_current = -i(vvref)
-  set reference_current = "$&string_current"
-  destroy all
+  * Three secant steps from -6 V, because the input clamps bend the line far
+  * from it. The estimate is changed in place, so that it outlives each run.
+  let estimate = -6.0
+  let iteration = 0
+  while iteration < 3
+    alter @vvneg[dc] = estimate
+    op
+    let difference = v(xreg.sense) - v(xreg.ref)
+    set first = "$&difference"
+    if iteration = 0
+      let string_current = -i(vvref)
+      set reference_current = "$&string_current"
+    end
+    destroy all
 
-  alter @vvneg[dc] = -5.9
-  op
-  let difference = v(xreg.sense) - v(xreg.ref)
-  let slope = (difference - $first) / 0.1
-  let trip = -6.0 - $first / slope
+    alter @vvneg[dc] = estimate + 0.01
+    op
+    let difference = v(xreg.sense) - v(xreg.ref)
+    let slope = (difference - $first) / 0.01
+    let estimate[0] = estimate - $first / slope
+    destroy all
+    let iteration = iteration + 1
+  end
+  let trip = estimate
   echo "static_trip_$&code = $&trip"
+  let static_trips[code] = trip
   if code = 16
-    set trip_16 = "$&trip"
     echo "reference_current = $reference_current"
   end
   destroy all
@@ -62,50 +74,60 @@ while code < 32
 end
 
 * ----------------------------------------------------------------------------
-* Decision at code 16
+* Decisions at codes 16, 0 and 31
 * ----------------------------------------------------------------------------
 
 * The comparator decides after one evaluation with VNEG held. DEC high asks
 * for a run, so VNEG is above (less negative than) the trip. Eight trials
-* take the 120 mV bracket to 0.5 mV; a bound that never moved means the
-* decision lies outside the bracket, and no figure is printed.
-alter @vtrim0[dc] = 0
-alter @vtrim1[dc] = 0
-alter @vtrim2[dc] = 0
-alter @vtrim3[dc] = 0
-alter @vtrim4[dc] = $high_level
-let bound = $trip_16 - 0.06
-set low = "$&bound"
-set low_start = "$&bound"
-let bound = $trip_16 + 0.06
-set high = "$&bound"
-set high_start = "$&bound"
-set valid = 1
-let trial = 0
-while trial < 8
-  let level = ($low + $high) / 2
-  alter @vvneg[dc] = level
-  tran 50p 8n
-  let decision = -10
-  meas tran decision find v(dec) at=7.8n
-  if decision < -1
+* take the 120 mV bracket around the static trip to 0.5 mV; a bound that
+* never moved means the decision lies outside the bracket, and no figure is
+* printed.
+foreach code 16 0 31
+  let value = $code
+  let bit = value - 2 * floor(value / 2)
+  alter @vtrim0[dc] = bit * $high_level
+  let bit = floor(value / 2) - 2 * floor(value / 4)
+  alter @vtrim1[dc] = bit * $high_level
+  let bit = floor(value / 4) - 2 * floor(value / 8)
+  alter @vtrim2[dc] = bit * $high_level
+  let bit = floor(value / 8) - 2 * floor(value / 16)
+  alter @vtrim3[dc] = bit * $high_level
+  let bit = floor(value / 16) - 2 * floor(value / 32)
+  alter @vtrim4[dc] = bit * $high_level
+
+  let bound = static_trips[$code] - 0.06
+  set low = "$&bound"
+  set low_start = "$&bound"
+  let bound = static_trips[$code] + 0.06
+  set high = "$&bound"
+  set high_start = "$&bound"
+  set valid = 1
+  let trial = 0
+  while trial < 8
+    let level = ($low + $high) / 2
+    alter @vvneg[dc] = level
+    tran 50p 8n
+    let decision = -10
+    meas tran decision find v(dec) at=7.8n
+    if decision < -1
+      set valid = 0
+    end
+    if decision > 0.5 * $high_level
+      set high = "$&level"
+    else
+      set low = "$&level"
+    end
+    destroy all
+    let trial = trial + 1
+  end
+  if ($low = $low_start) | ($high = $high_start)
     set valid = 0
   end
-  if decision > 0.5 * $high_level
-    set high = "$&level"
+  if $valid = 1
+    let decision_trip = ($low + $high) / 2
+    echo "decision_trip_$code = $&decision_trip"
   else
-    set low = "$&level"
+    echo "model_regulator: the decision at code $code lies outside its bracket"
   end
-  destroy all
-  let trial = trial + 1
-end
-if ($low = $low_start) | ($high = $high_start)
-  set valid = 0
-end
-if $valid = 1
-  let decision_trip = ($low + $high) / 2
-  echo "decision_trip_16 = $&decision_trip"
-else
-  echo "model_regulator: the decision at code 16 lies outside its bracket"
 end
 .endc

@@ -95,13 +95,13 @@ proc model::stage_parameters {} {
         set pumped_light [expr {$pumped_light + $current_light * $period}]
     }
 
-    # Supply charge per period: three running periods in each load window,
-    # two idle ones
-    set vddh_heavy [expr {[dict get $figures vddh_c_heavy] / 3.0}]
-    set vddh_light [expr {[dict get $figures vddh_c_light] / 3.0}]
-    set vddl_heavy [expr {[dict get $figures vddl_c_heavy] / 3.0}]
-    set vddl_light [expr {[dict get $figures vddl_c_light] / 3.0}]
-    set vddl_idle [expr {[dict get $figures vddl_c_idle] / 2.0}]
+    # Supply charge per period: two running periods in each load window, one
+    # idle period
+    set vddh_heavy [expr {[dict get $figures vddh_c_heavy] / 2.0}]
+    set vddh_light [expr {[dict get $figures vddh_c_light] / 2.0}]
+    set vddl_heavy [expr {[dict get $figures vddl_c_heavy] / 2.0}]
+    set vddl_light [expr {[dict get $figures vddl_c_light] / 2.0}]
+    set vddl_idle [dict get $figures vddl_c_idle]
     set per_pumped [expr {($vddh_heavy - $vddh_light) / ($pumped_heavy - $pumped_light)}]
     if {$per_pumped <= 0} {
         error "VDDH charge falls as the pumped charge rises ($per_pumped C/C)"
@@ -119,9 +119,10 @@ proc model::stage_parameters {} {
 
 # Runs model_regulator.sp. The share of each code is the one whose divider
 # equation puts the tap at 0 V at the code's static trip with VREF at 1.2 V.
-# The comparator's offset at the tap comes from its decision at code 16.
+# The comparator's offset at the tap comes from its decision at code 16; the
+# decisions at codes 0 and 31 give the trim span.
 proc model::regulator_parameters {{reference 1.2}} {
-    set required {reference_current decision_trip_16}
+    set required {reference_current decision_trip_16 decision_trip_0 decision_trip_31}
     for {set code 0} {$code < 32} {incr code} {
         lappend required static_trip_$code
     }
@@ -147,8 +148,7 @@ proc model::regulator_parameters {{reference 1.2}} {
         SHARE_FILE "\"$file\"" \
         OFFSET_V $offset \
         DIVIDER_OHM [expr {($reference + 6.0) / $current}] \
-        trips [lmap code {0 15 16 31} {dict get $figures static_trip_$code}] \
-        decision_trip_16 [dict get $figures decision_trip_16]]
+        decision_trips [lmap code {0 16 31} {dict get $figures decision_trip_$code}]]
 }
 
 # ----------------------------------------------------------------------------

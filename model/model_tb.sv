@@ -145,11 +145,30 @@ module model_tb;
     endfunction
 
     // ------------------------------------------------------------------------
+    // Trace for plots
+    // ------------------------------------------------------------------------
+
+    integer trace;
+    string  trace_file;
+
+    initial begin
+        trace = 0;
+        if ($value$plusargs("trace=%s", trace_file)) begin
+            trace = $fopen(trace_file, "w");
+            $fdisplay(trace, "time_us,vneg_v,load_ohm");
+            forever begin
+                #(PERIOD_NS);
+                $fdisplay(trace, "%.4f,%.5f,%.1f", $realtime / 1000.0, vneg, load_ohm);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Runs
     // ------------------------------------------------------------------------
 
     integer code, settle_firings, window_firings;
-    real    stop_us;
+    real    stop_us, heavy_ohm, light_ohm, step_us;
 
     initial begin
         if (!$value$plusargs("trim=%d", code)) code = 16;
@@ -157,6 +176,7 @@ module model_tb;
         if (!$value$plusargs("load_a=%f", load_a)) load_a = 0.0;
         if (!$value$plusargs("vref=%f", vref)) vref = 1.2;
         trim = code[4:0];
+        light_ohm = load_ohm;
 
         // Every period runs into the load until VNEG settles
         if ($test$plusargs("open")) begin
@@ -189,8 +209,30 @@ module model_tb;
             $display("ready = %b", ready);
         end
 
+        // Load steps between two loads, each held for step_us
+        else if ($test$plusargs("steps")) begin
+            if (!$value$plusargs("heavy_ohm=%f", heavy_ohm)) heavy_ohm = 6000.0;
+            if (!$value$plusargs("step_us=%f", step_us)) step_us = 4.0;
+            #(2.0 * PERIOD_NS) en = 1'b1;
+            repeat (6) @(fired);
+
+            load_ohm = heavy_ohm;
+            open_window();
+            #(step_us * 1000.0);
+            window = 1'b0;
+            $display("heavy_high_v = %.5f", vneg_max);
+            $display("heavy_low_v = %.5f", vneg_min);
+
+            load_ohm = light_ohm;
+            open_window();
+            #(step_us * 1000.0);
+            window = 1'b0;
+            $display("light_high_v = %.5f", vneg_max);
+            $display("light_low_v = %.5f", vneg_min);
+        end
+
         else begin
-            $display("model_tb: no run named, give +open or +regulate");
+            $display("model_tb: no run named, give +open, +regulate or +steps");
             $fatal(1);
         end
         $finish;

@@ -43,6 +43,16 @@ $(BUILD)/rtl/pump_ctrl.spice: $(BUILD)/rtl/pump_ctrl.json flow/to_spice.tcl
 	tclsh flow/to_spice.tcl $< $(KIT_SPICE) $@
 
 # ----------------------------------------------------------------------------
+# Controller flow
+# ----------------------------------------------------------------------------
+
+# ORFS on sky130hd at the slow and fast corners, in build/flow. The script
+# holds the routed design to the netlist that the benches simulate.
+.PHONY: flow
+flow: rtl
+	tclsh flow/flow.tcl
+
+# ----------------------------------------------------------------------------
 # Drawn pump stage
 # ----------------------------------------------------------------------------
 

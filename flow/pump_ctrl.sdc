@@ -16,9 +16,9 @@ set_load 0.010 [get_ports ready]
 
 # DEC
 # The comparator samples 4 to 6 ns after CLK falls and its SR latch holds
-# DEC until the next decision. The transistor timing bench left 2.7 ns at
-# the clock gate at the slow corner, so DEC is bounded at 2.5 ns before CLK
-# rises and never moves earlier than 2 ns after CLK falls.
+# DEC until the next decision. The DEC set-up row reads 2.7 ns at the clock
+# gate at the slow corner, so DEC is taken to settle by 2.5 ns before CLK
+# rises and never to move earlier than 2 ns after CLK falls.
 set_input_delay -clock clk -max 22.5 [get_ports dec]
 set_input_delay -clock clk -min 14.5 [get_ports dec]
 

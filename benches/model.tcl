@@ -26,6 +26,9 @@ if {[catch {
     figure vddl_period_pc [expr {1e12 * [dict get $parameters VDDL_PERIOD_C]}]
     figure offset_mv [expr {1e3 * [dict get $parameters OFFSET_V]}]
     figure divider_kohm [expr {1e-3 * [dict get $parameters DIVIDER_OHM]}]
+    lassign [dict get $parameters decision_trips] lowest_code - highest_code
+    figure decision_code0_pct [expr {100.0 * ($lowest_code / -6.0 - 1.0)}]
+    figure decision_code31_pct [expr {100.0 * ($highest_code / -6.0 - 1.0)}]
 
     # ------------------------------------------------------------------------
     # Model, open loop at 1 mA

@@ -9,8 +9,10 @@
 // ----------------------------------------------------------------------------
 
 // Each stage is its open-circuit step with an output resistance. A running
-// period moves charge i_k = (step_k - (vin_k - vout_k)) / r_k from the
-// stage's output node to its input node for one whole clock period.
+// period moves the charge (step_k - (vin_k - vout_k)) / r_k times the clock
+// period from the stage's output node to its input node. Both transfers of
+// a cycle are over by the time the comparator samples, so that charge flows
+// in the first TRANSFER_NS of the period.
 module pump_stages #(
     parameter real STEP1_V          = 3.0,
     parameter real STEP2_V          = 3.0,
@@ -27,7 +29,8 @@ module pump_stages #(
     parameter real VDDL_CYCLE_C     = 0.0,
     parameter real VDDL_PERIOD_C    = 0.0,
     parameter real PERIOD_NS        = 25.0,
-    parameter int  STEPS_PER_PERIOD = 16
+    parameter real TRANSFER_NS      = 20.3,
+    parameter int  STEPS_PER_PERIOD = 32
 ) (
     input  logic clk,
     input  logic ckg,
@@ -39,12 +42,13 @@ module pump_stages #(
     output real  vneg,
     output real  vddh_charge,
     output real  vddl_charge,
-    output real  load_charge,
     output real  load_energy
 );
 
-    localparam real DT_NS = PERIOD_NS / STEPS_PER_PERIOD;
-    localparam real DT    = DT_NS * 1.0e-9;
+    localparam real    DT_NS          = PERIOD_NS / STEPS_PER_PERIOD;
+    localparam real    DT             = DT_NS * 1.0e-9;
+    localparam integer TRANSFER_STEPS = $rtoi(TRANSFER_NS / DT_NS + 0.5);
+    localparam real    CROWDING       = real'(STEPS_PER_PERIOD) / TRANSFER_STEPS;
 
     real    i1, i2, i3, i_load, i_divider;
     real    pumped;
@@ -57,16 +61,14 @@ module pump_stages #(
         vneg        = 0.0;
         vddh_charge = 0.0;
         vddl_charge = 0.0;
-        load_charge = 0.0;
         load_energy = 0.0;
         running     = 1'b0;
         steps_left  = 0;
     end
 
     // Pump cycle
-    // A CKG pulse starts one four-phase cycle that lasts a clock period.
     always @(posedge ckg) begin
-        steps_left  = STEPS_PER_PERIOD;
+        steps_left  = TRANSFER_STEPS;
         running     = 1'b1;
         vddl_charge = vddl_charge + VDDL_CYCLE_C;
     end
@@ -80,9 +82,9 @@ module pump_stages #(
         #(DT_NS);
 
         if (running) begin
-            i1 = (STEP1_V - (0.0 - x1)) / OUTPUT1_OHM;
-            i2 = (STEP2_V - (x1 - x2)) / OUTPUT2_OHM;
-            i3 = (STEP3_V - (x2 - vneg)) / OUTPUT3_OHM;
+            i1 = CROWDING * (STEP1_V - (0.0 - x1)) / OUTPUT1_OHM;
+            i2 = CROWDING * (STEP2_V - (x1 - x2)) / OUTPUT2_OHM;
+            i3 = CROWDING * (STEP3_V - (x2 - vneg)) / OUTPUT3_OHM;
         end else begin
             i1 = 0.0;
             i2 = 0.0;
@@ -98,7 +100,6 @@ module pump_stages #(
 
         pumped      = DT * (i1 + i2 + i3);
         vddh_charge = vddh_charge + VDDH_PER_PUMPED * pumped;
-        load_charge = load_charge + DT * i_load;
         load_energy = load_energy - DT * i_load * vneg;
 
         if (running) begin
@@ -203,7 +204,7 @@ module drawdownpump_model #(
 );
 
     logic dec, ckg;
-    real  x1, x2, vddh_charge, vddl_charge, load_charge, load_energy;
+    real  x1, x2, vddh_charge, vddl_charge, load_energy;
 
     pump_ctrl control (
         .clk   (clk),
@@ -252,7 +253,6 @@ module drawdownpump_model #(
         .vneg        (vneg),
         .vddh_charge (vddh_charge),
         .vddl_charge (vddl_charge),
-        .load_charge (load_charge),
         .load_energy (load_energy)
     );
 

@@ -35,7 +35,8 @@ proc model::ngspice {name fragment required {parameters {}} {standard_cells 0}} 
     puts $channel [join $lines \n]
     close $channel
 
-    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
+    # Messages go to their own file, so that they never split a figure's line
+    if {[catch {exec ngspice -b $deck >$log 2>[file join $folder $name.messages]} message]} {
         error "$name: ngspice failed: $message (see $log)"
     }
     set channel [open $log]

@@ -1,0 +1,188 @@
+=======================================
+drawdownpump: regulated -6 V charge pump
+=======================================
+
+1. Description
+==============
+
+drawdownpump generates a regulated -6.0 V rail (VNEG) for the cathodic
+stimulus driver of an implantable stimulator. It delivers 0.1 to 1 mA from
+VDDH (3.0 to 3.6 V) with no off-chip parts, on SKY130.
+
+Three stages of the four-phase cross-coupled all-NMOS negative cell (Lin
+and Ker, "Design of Multiple-Charge-Pump System for Implantable Biomedical
+Applications", Section II.B) pump charge out of a 400 pF MIM reservoir.
+Every NMOS of the cell sits in its own deep n-well tied to VDDH, and its
+body is switched to the lower of its channel terminals. A four-phase
+sequencer on VDDL with level shifters and drivers on VDDH runs one pump
+cycle per period of the 40 MHz clock.
+
+A res_high_po divider from VREF (1.2 V) to VNEG carries 32 taps selected by
+TRIM[4:0]. A PMOS-input StrongARM comparator samples the selected tap
+against ground once a period. The controller runs or skips whole pump
+cycles on its decision, so no phase is ever cut short, and raises READY
+once the loop has pumped and then skipped.
+
+2. Block diagram
+================
+
+The signal flow is shown below.
+
+::
+
+       EN  CLK (40 MHz)                 TRIM[4:0]
+        |   |                               |
+        v   v                               v
+     +-----------+  CKG  +-----------+  12 plates  +---------------------+
+     | pump_ctrl |------>| clocking  |------------>| pump_core           |---> VNEG
+     |           |       | sequencer |             | 3 x pump_stage,     |
+     |           |<--+   | shifters  |<-- plates --| hold capacitors,    |
+     +-----------+   |   | drivers   |  (detect)   | 400 pF reservoir    |
+           ^ DEC     |   +-----------+             +---------------------+
+           |         |        | SAMPLE                        |
+     +-----------+   |        v                               |
+     | strongarm |<--+--------+  SENSE/REF  +------------+  TAP[31:0]  +---------+
+     |           |<-----------------------| tap_select |<------------| divider |<-- VREF, VNEG
+     +-----------+                        +------------+             +---------+
+
+3. Pins
+=======
+
+The pins of the IP are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDDH
+     - supply
+     - 3.0 to 3.6 V
+     - drivers, level shifters, plate detectors and every deep n-well
+   * - VDDL
+     - supply
+     - 1.62 to 1.98 V
+     - controller, sequencer and comparator
+   * - GND
+     - ground
+     - 0 V
+     - substrate
+   * - VREF
+     - input
+     - 1.2 V
+     - divider reference, 10 uA; see section 9
+   * - CLK
+     - input
+     - 40 MHz
+     - one pump cycle per period
+   * - EN
+     - input
+     - VDDL logic
+     - asynchronous; low stops the pump at the end of the running cycle
+   * - TRIM[4:0]
+     - input
+     - VDDL logic
+     - divider tap; a higher code gives a more negative VNEG (section 8)
+   * - VNEG
+     - output
+     - -6.0 V
+     - 0.1 to 1 mA
+   * - READY
+     - output
+     - VDDL logic
+     - high once the loop has run 32 cycles and then skipped one
+
+4. Operating conditions
+=======================
+
+The IP is characterised at the three corners below. The MIM and poly
+corners of the kit move together with the process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 12 14 32
+
+   * - Corner
+     - Transistors
+     - VDDH
+     - VDDL
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - 1.62 V
+     - 0 C
+     - low
+   * - fast
+     - ff
+     - 3.6 V
+     - 1.98 V
+     - 70 C
+     - high
+
+The load is 0.1 to 1 mA (60 kOhm to 6 kOhm at -6 V). VREF must be valid
+before EN rises (section 9).
+
+8. Trim procedure
+=================
+
+The part ships at code 16. Each part is trimmed once on the tester at
+typical conditions (VDDH 3.3 V, VDDL 1.8 V, room temperature) in three
+steps:
+
+1. Load VNEG with 6 kOhm (1 mA), set code 16, enable the pump and measure
+   the mean VNEG over at least 2 us after READY rises. Express it as the
+   error e16 = 100 (VNEG / -6.0 - 1) in percent.
+2. Compute the code as 16 - round((e16 + 0.54) / 0.72), limited to 0 to
+   31. The target of -0.54 % at 1 mA puts both ends of the load range
+   near the middle of the band, and 0.72 % is the change of VNEG for one
+   code.
+3. Apply the code and measure again. If the error is more than half a
+   code (0.36 %) from -0.54 %, measure the neighbouring code towards the
+   target once and keep whichever of the two lands nearer. Store the code.
+
+The trim bench runs this procedure on the model for each of 20 fixed-seed
+mismatch samples at tt, with each sample's trip at every code taken from
+its own regulator simulation (section 5).
+
+9. Timing rules
+===============
+
+The rules below must be kept by the system around the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rule
+     - Value and reason
+   * - VREF before EN
+     - VREF must be within its range before EN rises. With VREF absent the
+       tap sits near 0 V at VNEG 0 V, and only the comparator's offset
+       decides.
+   * - VREF slew
+     - At most 1.2 V/us in either direction while the pump runs. A drop
+       of VREF from 1.2 V to 0 V in 600 ns keeps SENSE above -0.3 V at
+       every corner (-0.290 V at fast); a drop in 10 ns reaches -0.486 V
+       at slow (vref_drop bench, schematic, run by hand on 2026-12-21).
+   * - EN
+     - Asynchronous. Its rise reaches the clock gate on the second CLK
+       rise. Its fall stops the pump after the running cycle and clears
+       READY at once.
+   * - READY
+     - Rises after 32 running cycles and a skip decision. At 0.1 mA this
+       can take several microseconds after VNEG has settled, because the
+       running cycles after the first skip are few.
+   * - Clock stopped
+     - With CLK stopped or EN low, VNEG droops at (load current + 10 uA)
+       / 400 pF: 2.5 V/us at 1 mA and 25 mV/us with no load.

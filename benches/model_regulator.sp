@@ -26,7 +26,6 @@ alter @vsample[pulse] = [ 0 $high_level 3n 150p 150p 4.45n 25n ]
 
 * Operating points with SAMPLE low give SENSE less REF against VNEG; the
 * trip is its zero.
-let static_trips = vector(32)
 let code = 0
 while code < 32
   let bit = code - 2 * floor(code / 2)
@@ -65,9 +64,15 @@ while code < 32
   end
   let trip = estimate
   echo "static_trip_$&code = $&trip"
-  let static_trips[code] = trip
+  if code = 0
+    set trip_code0 = "$&trip"
+  end
   if code = 16
+    set trip_code16 = "$&trip"
     echo "reference_current = $reference_current"
+  end
+  if code = 31
+    set trip_code31 = "$&trip"
   end
   destroy all
   let code = code + 1
@@ -78,10 +83,11 @@ end
 * ----------------------------------------------------------------------------
 
 * The comparator decides after one evaluation with VNEG held. DEC high asks
-* for a run, so VNEG is above (less negative than) the trip. Eight trials
-* take the 120 mV bracket around the static trip to 0.5 mV; a bound that
-* never moved means the decision lies outside the bracket, and no figure is
-* printed.
+* for a run, so VNEG is above (less negative than) the trip. Nine trials
+* take the 300 mV bracket around the static trip to 0.6 mV. The bracket
+* holds about 25 mV at SENSE, near six sigma of the comparator's offset
+* over mismatch; a bound that never moved means the decision lies outside
+* it, and no figure is printed.
 foreach code 16 0 31
   let value = $code
   let bit = value - 2 * floor(value / 2)
@@ -95,15 +101,24 @@ foreach code 16 0 31
   let bit = floor(value / 16) - 2 * floor(value / 32)
   alter @vtrim4[dc] = bit * $high_level
 
-  let bound = static_trips[$code] - 0.06
+  if $code = 0
+    set center = "$trip_code0"
+  end
+  if $code = 16
+    set center = "$trip_code16"
+  end
+  if $code = 31
+    set center = "$trip_code31"
+  end
+  let bound = $center - 0.15
   set low = "$&bound"
   set low_start = "$&bound"
-  let bound = static_trips[$code] + 0.06
+  let bound = $center + 0.15
   set high = "$&bound"
   set high_start = "$&bound"
   set valid = 1
   let trial = 0
-  while trial < 8
+  while trial < 9
     let level = ($low + $high) / 2
     alter @vvneg[dc] = level
     tran 50p 8n

@@ -13,7 +13,7 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage crossings clean
+.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage crossings sweeps plots clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -111,6 +111,29 @@ crossings: netlists rtl benches layout
 	    --out $(BUILD)/signoff/crossings
 	-signoff sim benches/crossings.toml divider --corner slow_mim_high --out $(BUILD)/signoff/crossings-mim-high
 	-signoff sim benches/crossings.toml divider --corner fast_mim_low --out $(BUILD)/signoff/crossings-mim-low
+
+# Load sweep and load steps on the model at every corner, run by hand and
+# recorded in the README and the datasheet
+sweeps: netlists layout
+	signoff sim signoff/drawdownpump.toml sweeps --corner tt,slow,fast --out $(BUILD)/signoff/sweeps
+
+# Datasheet curves: the model's sweep at tt and the transistor waveforms of
+# the last signoff run (tt). Needs gnuplot.
+RUNS  := $(BUILD)/signoff/drawdownpump/spec
+CURVES := doc/curve_load.png doc/curve_startup.png doc/curve_ripple.png doc/curve_steps.png
+plots: doc/plots/data.tcl doc/plots/curves.gp
+	@mkdir -p $(BUILD)/plots
+	cp $(BUILD)/signoff/sweeps/spec/sweeps/tt/sweep.csv $(BUILD)/signoff/sweeps/spec/sweeps/tt/steps.csv $(BUILD)/plots/
+	tclsh doc/plots/data.tcl $(RUNS)/startup/tt_rload_6k/wave.raw $(BUILD)/plots/startup.csv 0 2.0
+	tclsh doc/plots/data.tcl $(RUNS)/regulation/tt_rload_6k/wave.raw $(BUILD)/plots/ripple.csv 0.1 0.6
+	awk -F, 'BEGIN { print "load_ma,vneg_error_pct,efficiency_pct" } \
+	    $$1 == "vneg_error" && $$2 == "tt rload=6k" { heavy = $$3 } \
+	    $$1 == "vneg_error" && $$2 == "tt rload=60k" { light = $$3 } \
+	    $$1 == "efficiency" && $$2 == "tt rload=6k" { efficiency = $$3 } \
+	    END { if (heavy == "" || light == "" || efficiency == "") exit 1; \
+	          print "1.0," heavy "," efficiency; print "0.1," light ",NaN" }' \
+	    $(RUNS)/values.csv > $(BUILD)/plots/points.csv
+	gnuplot -e "data='$(BUILD)/plots'; out='doc'" doc/plots/curves.gp
 
 signoff-stage: netlists layout
 	signoff run signoff/pump_stage.toml

@@ -600,3 +600,93 @@ Fix
     stays 0.56 um clear, the notches are filled with met4, and the tub
     pitch (25.44 um) follows from the well rules. The bottom plate to
     substrate is 0.8 % of C_P in the extraction.
+
+7. Model
+========
+
+7.1 A line through two operating points missed the end codes
+-------------------------------------------------------------
+
+Symptom
+    The model bench's static trip of code 0 read -5.249 V, where the
+    comparator decided at about -5.43 V and the divider bench's sweep
+    gave -5.434 V (tt, schematic, 2026-12-21).
+Cause
+    The trip came from a line through SENSE less REF at -6.0 and -5.9 V.
+    The input clamps bend that curve far from -6 V, so the line missed
+    the trips of the end codes by up to 180 mV.
+Fix
+    Three secant steps from -6 V, each from two operating points 10 mV
+    apart. Code 0 then lands within 12 mV of the decision and code 16
+    within 2 mV.
+
+7.2 A simulator note split a figure's line
+------------------------------------------
+
+Symptom
+    The model bench at slow stopped with "no figure static_trip_26",
+    although the value was in the log (2026-12-21).
+Cause
+    ngspice wrote "Note: Starting dynamic gmin stepping" to its error
+    stream, which the bench merged into the log, in the middle of the
+    echo that carried the figure.
+Fix
+    The error stream goes to its own file next to the log.
+
+7.3 A mismatch sample's decision search found no trip
+-----------------------------------------------------
+
+Symptom
+    In one of the 20 samples of a trim run, every trial of the decision
+    search said "run" at codes 16, 0 and 31, so no figure came out. The
+    same deck rerun by hand converged at -5.980 V for code 16, 16 mV
+    above its static trip (tt, schematic, 2026-12-21).
+Cause
+    Not established. The search read its bracket centre from a vector
+    kept across analyses, and the first trial of the failing run behaved
+    as if VNEG sat near 0 V.
+Fix
+    The centre of each search is kept in a control variable, and the
+    bracket is 300 mV wide (nine trials), near six sigma of the
+    comparator's offset. The rerun of that sample converged at all three
+    codes.
+
+8. Controller flow
+==================
+
+8.1 The flow put delay cells on the ports
+-----------------------------------------
+
+Symptom
+    ORFS placed clkdlybuf4s15_1 cells on DEC, EN, CKG and READY, which
+    added 0.37 ns to DEC and 0.72 ns to EN at the slow corner and cut the
+    setup slack from 1.41 to 1.21 ns (ss_100C_1v60).
+Cause
+    buffer_ports chose its own buffer cell.
+Fix
+    BUFFER_PORTS_ARGS names sky130_fd_sc_hd__clkbuf_2.
+
+8.2 The flow bench's figures were refused
+-----------------------------------------
+
+Symptom
+    signoff refused the figures of the first flow bench, because it never
+    read the netlist that signoff supplies.
+Cause
+    A command bench with a cell must show that its figures belong to that
+    cell's netlist.
+Fix
+    The bench compares the routed design's ports and registers with
+    pump_ctrl in the supplied netlist and fails on any difference.
+
+8.3 Clean reports are empty files
+---------------------------------
+
+Symptom
+    The routing DRC and antenna reports are empty when the design is
+    clean, so they cannot be told from reports that were never written.
+Cause
+    The flow writes a report only when it has something to report.
+Fix
+    Each count is checked against the last count in the route log (DRT
+    and ANT messages), and the bench fails when the two disagree.

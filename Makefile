@@ -13,7 +13,7 @@ CONFIG   := signoff/drawdownpump.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
-.PHONY: all netlists rtl benches layout startup test measure-test signoff signoff-stage crossings clean
+.PHONY: all netlists rtl benches layout startup logic test measure-test signoff signoff-stage crossings clean
 all: netlists rtl benches startup
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -83,6 +83,9 @@ $(BUILD)/benches/saves.spice: $(BUILD)/benches/dut.cir tools/saves.tcl tools/pum
 
 startup: netlists rtl benches layout
 	signoff sim $(CONFIG) startup --corner tt
+
+logic: rtl
+	signoff sim $(CONFIG) logic --out $(BUILD)/signoff/logic
 
 measure-test:
 	@mkdir -p $(BUILD)

@@ -13,6 +13,7 @@ module pump_ctrl (
 );
 
     localparam int RUNS_BEFORE_READY = 32;
+    localparam int RUNS_UNBROKEN     = 8;
 
     // Enable synchroniser
     // EN clears asynchronously; its release reaches the gate two clocks later.
@@ -44,6 +45,9 @@ module pump_ctrl (
 
     // Ready after enough run cycles and a skip
     // A skip before any pumping (VREF missing, tap near 0 V) cannot set it.
+    // A skip before eight unbroken runs restarts the count, because with
+    // VREF missing a negative comparator offset fires single runs far
+    // apart, and their total would otherwise reach the limit.
     logic [5:0] runs;
 
     always_ff @(posedge clk or negedge en) begin
@@ -56,6 +60,8 @@ module pump_ctrl (
                     runs <= runs + 6'd1;
             end else if (runs == RUNS_BEFORE_READY[5:0]) begin
                 ready <= 1'b1;
+            end else if (runs < RUNS_UNBROKEN[5:0]) begin
+                runs <= '0;
             end
         end
     end

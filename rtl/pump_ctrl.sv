@@ -13,7 +13,6 @@ module pump_ctrl (
 );
 
     localparam int RUNS_BEFORE_READY = 32;
-    localparam int RUNS_UNBROKEN     = 8;
 
     // Enable synchroniser
     // EN clears asynchronously; its release reaches the gate two clocks later.
@@ -45,23 +44,32 @@ module pump_ctrl (
 
     // Ready after enough run cycles and a skip
     // A skip before any pumping (VREF missing, tap near 0 V) cannot set it.
-    // A skip before eight unbroken runs restarts the count, because with
-    // VREF missing a negative comparator offset fires single runs far
-    // apart, and their total would otherwise reach the limit.
+    // With VREF missing and a comparator that fires at 0 V, the first
+    // decision after EN is a run that stops after one cycle, and READY is
+    // then held low until EN falls. A start from 0 V runs many cycles before
+    // its first skip, and a charged reservoir's first decision is a skip.
     logic [5:0] runs;
+    logic       decided, first_run, vref_missing;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            runs  <= '0;
-            ready <= 1'b0;
+            runs         <= '0;
+            ready        <= 1'b0;
+            decided      <= 1'b0;
+            first_run    <= 1'b0;
+            vref_missing <= 1'b0;
         end else if (en_sync) begin
+            decided <= 1'b1;
+            if (!decided)
+                first_run <= dec;
             if (dec) begin
                 if (runs != RUNS_BEFORE_READY[5:0])
                     runs <= runs + 6'd1;
-            end else if (runs == RUNS_BEFORE_READY[5:0]) begin
-                ready <= 1'b1;
-            end else if (runs < RUNS_UNBROKEN[5:0]) begin
-                runs <= '0;
+            end else begin
+                if (first_run && runs == 6'd1)
+                    vref_missing <= 1'b1;
+                if (runs == RUNS_BEFORE_READY[5:0] && !vref_missing)
+                    ready <= 1'b1;
             end
         end
     end

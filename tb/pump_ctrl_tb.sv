@@ -12,7 +12,6 @@ module pump_ctrl_tb;
     localparam real HALF_NS    = PERIOD_NS / 2.0;
     localparam real TOLERANCE  = 1.2;
     localparam int  RUNS       = 32;
-    localparam int  UNBROKEN   = 8;
     localparam int  TRIM_CODE  = 16;
     localparam real BAND_PCT   = 3.0;
     localparam int  MAX_REPORT = 40;
@@ -30,7 +29,7 @@ module pump_ctrl_tb;
     real        load_ohm = 6.0e3;
     real        load_a   = 0.0;
     real        offset_v = 0.0;
-    real        x1, x2, vneg, vddh_charge, vddl_charge, load_charge, load_energy;
+    real        x1, x2, vneg, vddh_charge, vddl_charge, load_energy;
 
     pump_ctrl dut (
         .clk   (clk),
@@ -51,7 +50,6 @@ module pump_ctrl_tb;
         .vneg        (vneg),
         .vddh_charge (vddh_charge),
         .vddl_charge (vddl_charge),
-        .load_charge (load_charge),
         .load_energy (load_energy)
     );
 
@@ -92,20 +90,29 @@ module pump_ctrl_tb;
     logic    expected_run   = 1'b0;
     logic    dec_at_rise    = 1'b0;
     logic    expected_ready = 1'b0;
+    logic    decided        = 1'b0;
+    logic    first_run      = 1'b0;
+    logic    vref_missing   = 1'b0;
 
+    // READY is set at the first skip after RUNS run cycles, unless the first
+    // decision after EN was a run that stopped after one cycle.
     always begin
         #(HALF_NS);
         expected_sync = (enabled_rises >= 2);
         expected_run  = expected_sync & dec;
         dec_at_rise   = dec;
         if (expected_sync) begin
+            if (!decided)
+                first_run = dec;
+            decided = 1'b1;
             if (dec) begin
                 if (expected_runs < RUNS)
                     expected_runs = expected_runs + 1;
-            end else if (expected_runs == RUNS) begin
-                expected_ready = 1'b1;
-            end else if (expected_runs < UNBROKEN) begin
-                expected_runs = 0;
+            end else begin
+                if (first_run && expected_runs == 1)
+                    vref_missing = 1'b1;
+                if (expected_runs == RUNS && !vref_missing)
+                    expected_ready = 1'b1;
             end
         end
         if (en)
@@ -124,6 +131,9 @@ module pump_ctrl_tb;
         expected_runs  = 0;
         expected_sync  = 1'b0;
         expected_ready = 1'b0;
+        decided        = 1'b0;
+        first_run      = 1'b0;
+        vref_missing   = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -367,6 +377,21 @@ module pump_ctrl_tb;
         load_ohm = 60.0e3;
         start_up("start at 0.1 mA", 400);
         regulation_window("regulation at 0.1 mA", 1200);
+
+        // EN low for a few periods, so that the reservoir is still charged
+        // when EN rises again; READY must follow at both loads
+        wait_random_phase(10, 24990);
+        en = 1'b0;
+        periods(draw(2, 8));
+        start_up("re-enable at 0.1 mA", 4000);
+        load_ohm = 6.0e3;
+        periods(200);
+        wait_random_phase(10, 24990);
+        en = 1'b0;
+        periods(draw(2, 8));
+        start_up("re-enable at 1 mA", 4000);
+        regulation_window("regulation at 1 mA after re-enable", 400);
+
         wait_random_phase(10, 24990);
         en       = 1'b0;
         load_ohm = 6.0e3;
@@ -415,7 +440,7 @@ module pump_ctrl_tb;
                  changes_low, changes_near_before, changes_near_after, changes_high);
         if (changes_low < 20 || changes_near_before < 20 || changes_near_after < 20 || changes_high < 20)
             fail("too few decision changes in one of the arrival windows");
-        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 2)
+        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 4)
             fail("a case of the sequence did not occur");
 
         $display("sequence: %0d CKG pulses in %0d periods, EN fell %0d times during a pulse and %0d times after a run decision, %0d EN pulses shorter than a period",

@@ -57,7 +57,8 @@ Rvneg   vneg_source  vneg_sense  50
 * Design blocks
 * ----------------------------------------------------------------------------
 
-Xcontrol   clk en dec ckg ready vddl 0 pump_ctrl
+Xcontrol   clk en dec vref_ok ckg ready vddl 0 pump_ctrl
+Xvref      vref vref_ok vddl 0 vref_detect
 Xclocking  ckg clk sample pa1 pb1 aa1 ab1 pa2 pb2 aa2 ab2 pa3 pb3 aa3 ab3
 + vddh vddl 0 clocking
 Xregulator vref vneg_sense trim0 trim1 trim2 trim3 trim4 sample dec vddl 0

@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # Drive and load
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en dec}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en dec vref_ok}]
 set_load 0.030 [get_ports ckg]
 set_load 0.010 [get_ports ready]
 
@@ -30,6 +30,12 @@ set_input_delay -clock clk -min 14.5 [get_ports dec]
 set_input_delay -clock clk 0.0 [get_ports en]
 set_max_delay 25.0 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# VREF_OK
+# The reference detector's output is asynchronous and is retimed by
+# vref_meta and vref_sync before READY reads it.
+set_input_delay -clock clk 0.0 [get_ports vref_ok]
+set_false_path -from [get_ports vref_ok]
 
 # READY
 set_output_delay -clock clk -max 5.0 [get_ports ready]

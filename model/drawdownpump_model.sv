@@ -191,7 +191,8 @@ module drawdownpump_model #(
     parameter        SHARE_FILE       = "none",
     parameter real   OFFSET_V         = 0.0,
     parameter real   SAMPLE_DELAY_NS  = 8.0,
-    parameter real   DECISION_NS      = 1.0
+    parameter real   DECISION_NS      = 1.0,
+    parameter real   VREF_TRIP_V      = 0.6
 ) (
     input  logic       clk,
     input  logic       en,
@@ -206,12 +207,18 @@ module drawdownpump_model #(
     logic dec, ckg;
     real  x1, x2, vddh_charge, vddl_charge, load_energy;
 
+    // Reference detector, an inverter pair on VREF
+    logic vref_ok;
+
+    assign vref_ok = (vref > VREF_TRIP_V);
+
     pump_ctrl control (
-        .clk   (clk),
-        .en    (en),
-        .dec   (dec),
-        .ckg   (ckg),
-        .ready (ready)
+        .clk     (clk),
+        .en      (en),
+        .dec     (dec),
+        .vref_ok (vref_ok),
+        .ckg     (ckg),
+        .ready   (ready)
     );
 
     regulator_model #(

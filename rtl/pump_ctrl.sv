@@ -8,6 +8,7 @@ module pump_ctrl (
     input  logic clk,
     input  logic en,
     input  logic dec,
+    input  logic vref_ok,
     output logic ckg,
     output logic ready
 );
@@ -42,35 +43,37 @@ module pump_ctrl (
         .GCLK (ckg)
     );
 
-    // Ready after enough run cycles and a skip
-    // A skip before any pumping (VREF missing, tap near 0 V) cannot set it.
-    // With VREF missing and a comparator that fires at 0 V, the first
-    // decision after EN is a run that stops after one cycle, and READY is
-    // then held low until EN falls. A start from 0 V runs many cycles before
-    // its first skip, and a charged reservoir's first decision is a skip.
-    logic [5:0] runs;
-    logic       decided, first_run, vref_missing;
+    // Reference detector synchroniser
+    // VREF_OK comes from an inverter pair on VREF, asynchronous to CLK.
+    logic vref_meta, vref_sync;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            runs         <= '0;
-            ready        <= 1'b0;
-            decided      <= 1'b0;
-            first_run    <= 1'b0;
-            vref_missing <= 1'b0;
+            vref_meta <= 1'b0;
+            vref_sync <= 1'b0;
+        end else begin
+            vref_meta <= vref_ok;
+            vref_sync <= vref_meta;
+        end
+    end
+
+    // Ready after enough run cycles and a skip
+    // A skip before any pumping cannot set it. The comparator's decisions
+    // cannot tell a missing VREF from a charged reservoir (design review
+    // R9), so READY also needs the reference detector and falls with it.
+    logic [5:0] runs;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            runs  <= '0;
+            ready <= 1'b0;
         end else if (en_sync) begin
-            decided <= 1'b1;
-            if (!decided)
-                first_run <= dec;
-            if (dec) begin
-                if (runs != RUNS_BEFORE_READY[5:0])
-                    runs <= runs + 6'd1;
-            end else begin
-                if (first_run && runs == 6'd1)
-                    vref_missing <= 1'b1;
-                if (runs == RUNS_BEFORE_READY[5:0] && !vref_missing)
-                    ready <= 1'b1;
-            end
+            if (dec && runs != RUNS_BEFORE_READY[5:0])
+                runs <= runs + 6'd1;
+            if (!vref_sync)
+                ready <= 1'b0;
+            else if (!dec && runs == RUNS_BEFORE_READY[5:0])
+                ready <= 1'b1;
         end
     end
 

@@ -5,8 +5,9 @@
 .subckt drawdownpump VDDH VDDL GND VREF CLK EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + VNEG READY
 
-* Controller, synthesised to kit cells
-Xcontrol   CLK EN DEC CKG READY VDDL GND pump_ctrl
+* Controller, synthesised to kit cells, and its reference detector
+Xcontrol   CLK EN DEC VREF_OK CKG READY VDDL GND pump_ctrl
+Xvref      VREF VREF_OK VDDL GND vref_detect
 
 * Sequencer, shifters and drivers
 Xclocking  CKG CLK SAMPLE PA1 PB1 AA1 AB1 PA2 PB2 AA2 AB2 PA3 PB3 AA3 AB3
@@ -28,6 +29,7 @@ Xregulator VREF VNEG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SAMPLE DEC VDDL GND
 Cwire_clk    CLK    GND  30f
 Cwire_ckg    CKG    GND  30f
 Cwire_dec    DEC    GND  20f
+Cwire_ok     VREF_OK GND 10f
 Cwire_vneg   VNEG   GND  100f
 
 .ends drawdownpump

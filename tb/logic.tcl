@@ -71,12 +71,12 @@ proc netlist_to_verilog {spice cells out} {
     if {$inside != 2} {
         error "no complete subcircuit pump_ctrl in $spice"
     }
-    if {[string toupper $pins] ne "CLK EN DEC CKG READY VDDL GND"} {
-        error "pump_ctrl has the pins $pins, not CLK EN DEC CKG READY VDDL GND"
+    if {[string toupper $pins] ne "CLK EN DEC VREF_OK CKG READY VDDL GND"} {
+        error "pump_ctrl has the pins $pins, not CLK EN DEC VREF_OK CKG READY VDDL GND"
     }
-    lassign [lrange $pins 5 6] supply ground
+    lassign [lrange $pins 6 7] supply ground
     set names [dict create [lindex $pins 0] clk [lindex $pins 1] en [lindex $pins 2] dec \
-        [lindex $pins 3] ckg [lindex $pins 4] ready]
+        [lindex $pins 3] vref_ok [lindex $pins 4] ckg [lindex $pins 5] ready]
 
     set wires {}
     set instances {}
@@ -126,8 +126,8 @@ proc netlist_to_verilog {spice cells out} {
     set channel [open $out w]
     puts $channel "// pump_ctrl from [file tail $spice], written by logic.tcl"
     puts $channel "`timescale 1ns / 1ps"
-    puts $channel "module pump_ctrl (clk, en, dec, ckg, ready);"
-    puts $channel "  input clk, en, dec;"
+    puts $channel "module pump_ctrl (clk, en, dec, vref_ok, ckg, ready);"
+    puts $channel "  input clk, en, dec, vref_ok;"
     puts $channel "  output ckg, ready;"
     foreach wire [dict keys $wires] {
         puts $channel "  wire [net $wire];"

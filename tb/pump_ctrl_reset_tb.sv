@@ -13,16 +13,18 @@ module pump_ctrl_reset_tb;
     logic clk = 1'b0;
     logic en  = 1'b0;
     logic dec = 1'b0;
+    logic vref_ok = 1'b1;
     wire  ckg, ready;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     pump_ctrl dut (
-        .clk   (clk),
-        .en    (en),
-        .dec   (dec),
-        .ckg   (ckg),
-        .ready (ready)
+        .clk     (clk),
+        .en      (en),
+        .dec     (dec),
+        .vref_ok (vref_ok),
+        .ckg     (ckg),
+        .ready   (ready)
     );
 
     // ------------------------------------------------------------------------

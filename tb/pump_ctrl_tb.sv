@@ -14,6 +14,7 @@ module pump_ctrl_tb;
     localparam int  RUNS       = 32;
     localparam int  TRIM_CODE  = 16;
     localparam real BAND_PCT   = 3.0;
+    localparam real VREF_TRIP_V = 0.6;
     localparam int  MAX_REPORT = 40;
 
     // ------------------------------------------------------------------------
@@ -31,12 +32,18 @@ module pump_ctrl_tb;
     real        offset_v = 0.0;
     real        x1, x2, vneg, vddh_charge, vddl_charge, load_energy;
 
+    // Reference detector as the model has it
+    logic vref_ok;
+
+    assign vref_ok = (vref > VREF_TRIP_V);
+
     pump_ctrl dut (
-        .clk   (clk),
-        .en    (en),
-        .dec   (dec),
-        .ckg   (ckg),
-        .ready (ready)
+        .clk     (clk),
+        .en      (en),
+        .dec     (dec),
+        .vref_ok (vref_ok),
+        .ckg     (ckg),
+        .ready   (ready)
     );
 
     pump_stages stages (
@@ -90,33 +97,29 @@ module pump_ctrl_tb;
     logic    expected_run   = 1'b0;
     logic    dec_at_rise    = 1'b0;
     logic    expected_ready = 1'b0;
-    logic    decided        = 1'b0;
-    logic    first_run      = 1'b0;
-    logic    vref_missing   = 1'b0;
+    logic    expected_meta  = 1'b0;
+    logic    expected_vref  = 1'b0;
 
-    // READY is set at the first skip after RUNS run cycles, unless the first
-    // decision after EN was a run that stopped after one cycle.
+    // READY is set at the first skip after RUNS run cycles while the
+    // synchronised reference detector reports VREF, and falls with it.
     always begin
         #(HALF_NS);
         expected_sync = (enabled_rises >= 2);
         expected_run  = expected_sync & dec;
         dec_at_rise   = dec;
         if (expected_sync) begin
-            if (!decided)
-                first_run = dec;
-            decided = 1'b1;
-            if (dec) begin
-                if (expected_runs < RUNS)
-                    expected_runs = expected_runs + 1;
-            end else begin
-                if (first_run && expected_runs == 1)
-                    vref_missing = 1'b1;
-                if (expected_runs == RUNS && !vref_missing)
-                    expected_ready = 1'b1;
-            end
+            if (dec && expected_runs < RUNS)
+                expected_runs = expected_runs + 1;
+            if (!expected_vref)
+                expected_ready = 1'b0;
+            else if (!dec && expected_runs == RUNS)
+                expected_ready = 1'b1;
         end
-        if (en)
+        if (en) begin
+            expected_vref = expected_meta;
+            expected_meta = vref_ok;
             enabled_rises = enabled_rises + 1;
+        end
         rises     = rises + 1;
         rise_time = $realtime;
         clk       = 1'b1;
@@ -131,9 +134,8 @@ module pump_ctrl_tb;
         expected_runs  = 0;
         expected_sync  = 1'b0;
         expected_ready = 1'b0;
-        decided        = 1'b0;
-        first_run      = 1'b0;
-        vref_missing   = 1'b0;
+        expected_meta  = 1'b0;
+        expected_vref  = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -323,7 +325,8 @@ module pump_ctrl_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
-    integer falls_in_pulse = 0, falls_in_low = 0, short_pulses = 0, readies = 0;
+    integer falls_in_pulse = 0, falls_in_low = 0, short_pulses = 0, readies = 0, retries = 0;
+    real    retry_ns [0:2] = '{100.0, 1000.0, 10000.0};
     integer cycle, tries, width_ps, firings, burst, longest_burst;
     logic   pulsed;
 
@@ -392,6 +395,18 @@ module pump_ctrl_tb;
         start_up("re-enable at 1 mA", 4000);
         regulation_window("regulation at 1 mA after re-enable", 400);
 
+        // VREF lost and restored in regulation; READY must follow it
+        wait_random_phase(10, 24990);
+        vref = 0.0;
+        periods(40);
+        if (ready !== 1'b0)
+            fail("READY still set 40 periods after VREF was lost");
+        wait_random_phase(10, 24990);
+        vref = 1.2;
+        periods(400);
+        if (ready !== 1'b1)
+            fail("READY not set again 400 periods after VREF returned");
+
         wait_random_phase(10, 24990);
         en       = 1'b0;
         load_ohm = 6.0e3;
@@ -430,9 +445,21 @@ module pump_ctrl_tb;
         if (firings < RUNS || pulses_since_enable < 2 * RUNS)
             fail($sformatf("VREF absent, offset -1.0 mV: %0d firings and %0d pulses, too few to test READY",
                            firings, pulses_since_enable));
+        // EN retried with VREF still absent, after a short and a long pause
+        foreach (retry_ns[index]) begin
+            wait_random_phase(10, 24990);
+            en = 1'b0;
+            #(retry_ns[index]);
+            wait_random_phase(10, 24990);
+            en = 1'b1;
+            periods(4000);
+            retries = retries + 1;
+        end
+
         wait_random_phase(10, 24990);
         en = 1'b0;
         vref_absent = 1'b0;
+        vref        = 1.2;
         periods(4);
 
         // Coverage of the sequence
@@ -440,7 +467,7 @@ module pump_ctrl_tb;
                  changes_low, changes_near_before, changes_near_after, changes_high);
         if (changes_low < 20 || changes_near_before < 20 || changes_near_after < 20 || changes_high < 20)
             fail("too few decision changes in one of the arrival windows");
-        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 4)
+        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 5 || retries < 3)
             fail("a case of the sequence did not occur");
 
         $display("sequence: %0d CKG pulses in %0d periods, EN fell %0d times during a pulse and %0d times after a run decision, %0d EN pulses shorter than a period",

@@ -299,8 +299,10 @@ and 100 ps, so the start-up deck keeps 100 ps.
 ## 5. Build and test
 
 The project needs the machine's ngspice 45, xschem, Yosys (with read_slang),
-Magic, Netgen, KLayout, tclsh with tcllib, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last
+Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the stock ORFS flow
+in `$FLOW_HOME`, tclsh with tcllib, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. The datasheet's curves need
+gnuplot, which CI does not use. Only a last
 line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -311,6 +313,10 @@ means that everything that failed is listed in `signoff/pending`.
 | `make measure-test` | known-answer tests of the pump measurements |
 | `make layout` | the drawn stage in `build/layout/` (GDS and Magic views) |
 | `make crossings` | the stage, timing and divider benches at the corner crossings of `benches/crossings.toml`, outside CI |
+| `make logic` | the controller's testbench and reset test in Icarus |
+| `make flow` | the controller through the kit's stock ORFS flow in `build/flow/` |
+| `make sweeps` | load sweep and load steps on the model at tt, slow and fast, outside CI |
+| `make plots` | the datasheet's curves in `doc/` from the last sweeps and `signoff run` (needs gnuplot) |
 | `signoff sim signoff/drawdownpump.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI runs `bash .ci/run`, which installs its Debian packages, prints
@@ -348,6 +354,8 @@ vectors is generated from the same netlist, with the extracted stage, by
 
 ## 7. Documents
 
+- `doc/datasheet.rst`: the IP as a user receives it, with its pins,
+  characteristics, curves, trim procedure and timing rules.
 - `doc/design_review.rst`: the review findings, fixes and the runs that
   check them.
 - `doc/failures.rst`: design failures met so far, with symptom, cause and

@@ -44,6 +44,10 @@ The signal flow is shown below.
      | strongarm |<--+--------+  SENSE/REF  +------------+  TAP[31:0]  +---------+
      |           |<-----------------------| tap_select |<------------| divider |<-- VREF, VNEG
      +-----------+                        +------------+             +---------+
+    
+      VREF --> +-------------+  VREF_OK
+               | vref_detect |----------> pump_ctrl (READY only)
+               +-------------+
 
 3. Pins
 =======

@@ -397,3 +397,63 @@ did not land.
      - cosmetic
      - Figures from runs only.
      - The description now states that the change did not land.
+
+6. Review of the READY rule
+===========================
+
+The controller's testbench found READY rising with VREF absent when the
+comparator's offset fires at a tap of 0 V: isolated single runs added up
+to 32 and READY rose about 215 us after EN (model, 6 kOhm). A first
+change held READY low when the first decision after EN was a run that
+stopped after one cycle. It was described and reviewed, by a reviewer
+given only the specification and the description, who ran concrete cases
+on the model and controller in Icarus. The findings are listed below.
+They showed that no rule on DEC alone can tell a missing VREF from a
+charged reservoir, so the change was replaced by a VREF detector (section
+7) before it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - VREF absent, offset -10 mV, 6 kOhm: after the flag set, EN
+       dropped for 100 ns or 1 us. VNEG was still -0.21 V from the last
+       run, the first decision was a skip, the flag could not set, and
+       READY rose 148 us later with no rail. At 0.1 mA with EN low for
+       10 us, READY rose 1.37 ms later.
+     - breaks a requirement
+     - Detect VREF itself, or give the comparator a designed offset.
+     - VREF detector (section 7). The controller's testbench retries EN
+       after 100 ns, 1 us and 10 us with VREF absent: READY stays low
+       (logic bench, 0 failures).
+   * - L2
+     - Offset -65 mV or -100 mV: the first burst from 0 V is two runs, so
+       the flag stays clear and READY rises after 32 to 46 us.
+     - degrades a margin
+     - As L1.
+     - VREF detector; READY no longer depends on the burst length.
+   * - L3
+     - VREF present, EN dropped for 25 ns to 2.4 us: at 0.1 and 0.3 mA
+       (tt) and at 1 mA (fast parameters) many phases gave a first burst
+       of one run, the flag set, and READY stayed low while VNEG
+       regulated (for example fast parameters, 6 kOhm, EN low 25 ns:
+       VNEG -5.876 V at the first decision, READY low at 200 us).
+     - breaks a requirement
+     - Remove the flag.
+     - The flag is removed. The testbench re-enables on a charged
+       reservoir at 0.1 mA and 1 mA and requires READY (met: 532 and 59
+       periods).
+   * - L4
+     - The testbench's re-enable case drew its EN-low time at random,
+       inside the window of L3, and passed only for its seed; its
+       VREF-absent case never re-enabled.
+     - degrades a margin
+     - Fixed cases, and an EN retry with VREF absent.
+     - With the flag gone the re-enable no longer depends on the draw;
+       the retries of L1 are in the testbench.

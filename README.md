@@ -10,7 +10,10 @@ cell sits in its own deep n-well on VDDH, and its body is switched to the
 lower of its channel terminals. A res_high_po divider with 5-bit trim, a
 PMOS-input StrongARM comparator and a synthesised controller regulate VNEG
 by running or skipping whole pump cycles. The pump stage is drawn in Magic,
-and every top-level run simulates its extracted netlist.
+and every top-level run simulates its extracted netlist. A real-number
+SystemVerilog model, with its parameters taken from block benches at each
+corner, carries the trim procedure over mismatch and the load sweeps. The
+datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -31,6 +34,10 @@ The signal flow is shown below.
  | strongarm |<--+--------+  SENSE/REF  +------------+  TAP[31:0]  +---------+
  |           |<-----------------------| tap_select |<------------| divider |<-- VREF, VNEG
  +-----------+                        +------------+             +---------+
+
+  VREF --> +-------------+  VREF_OK
+           | vref_detect |----------> pump_ctrl (READY only)
+           +-------------+
 ```
 
 Leaf cells are xschem schematics in `xschem/`; pump_core, clocking,
@@ -53,7 +60,7 @@ The top-level ports are listed below.
 | EN | input | VDDL logic | asynchronous, synchronised inside |
 | TRIM[4:0] | input | VDDL logic | code 15 at tt (section 3.2); a higher code gives a more negative VNEG |
 | VNEG | output | -6.0 V | 0.1 to 1 mA |
-| READY | output | VDDL logic | set after 32 run cycles and a skip decision |
+| READY | output | VDDL logic | set at the first skip after 32 run cycles while the VREF detector sees VREF, cleared when it does not |
 
 ## 3. Results
 

@@ -18,8 +18,8 @@ Rvddl   vddl_source  vddl  1
 Vclk    clk_source   0  pulse(0 {vddl} 5n 200p 200p 12.3n 25n)
 Rclk    clk_source   clk  50
 
-* Eight running periods, then the clock gate stays shut
-Vckg    ckg_source   0  pulse(0 {vddl} 5n 200p 200p 12.3n 25n 8)
+* Five running periods, then the clock gate stays shut
+Vckg    ckg_source   0  pulse(0 {vddl} 5n 200p 200p 12.3n 25n 5)
 Rckg    ckg_source   ckg  50
 
 Xclocking ckg clk sample pa1 pb1 aa1 ab1 pa2 pb2 aa2 ab2 pa3 pb3 aa3 ab3
@@ -31,21 +31,21 @@ Csample sample 0 20f
 * ----------------------------------------------------------------------------
 
 * Stage k runs from VIN = -2.4 (k - 1) V. Its output sits 2.0 V below VIN for
-* four periods (heavy load), then 2.8 V below (light load), so that the two
+* two periods (heavy load), then 2.8 V below (light load), so that the two
 * points bracket the currents of regulation and of the open loop at 1 mA.
 .param level = 2.4 heavy = 2.0 light = 2.8
 
 Vin1    in1_source   0  0
 Rin1    in1_source   in1  1
-Vout1   out1_source  0  pwl(0 {-heavy} 105n {-heavy} 106n {-light})
+Vout1   out1_source  0  pwl(0 {-heavy} 55n {-heavy} 56n {-light})
 Rout1   out1_source  out1  1
 Vin2    in2_source   0  {-level}
 Rin2    in2_source   in2  1
-Vout2   out2_source  0  pwl(0 {-level - heavy} 105n {-level - heavy} 106n {-level - light})
+Vout2   out2_source  0  pwl(0 {-level - heavy} 55n {-level - heavy} 56n {-level - light})
 Rout2   out2_source  out2  1
 Vin3    in3_source   0  {-2 * level}
 Rin3    in3_source   in3  1
-Vout3   out3_source  0  pwl(0 {-2 * level - heavy} 105n {-2 * level - heavy} 106n {-2 * level - light})
+Vout3   out3_source  0  pwl(0 {-2 * level - heavy} 55n {-2 * level - heavy} 56n {-2 * level - light})
 Rout3   out3_source  out3  1
 
 X1  in1 out1 s1_n1 s1_n2 s1_g1 s1_g2 s1_bo1 s1_bo2 s1_bi1 s1_bi2 s1_bc1 s1_bc2
@@ -76,15 +76,16 @@ XW3 in3 out3 s3_n1 s3_n2 s3_g1 s3_g2 s3_bo1 s3_bo2 s3_bi1 s3_bi2 s3_bc1 s3_bc2
 set num_threads=1
 
 * The print step also caps the time step, as in the stage bench.
-tran 100p 255n
+tran 100p 180n
 
 * ----------------------------------------------------------------------------
 * Windows of whole periods
 * ----------------------------------------------------------------------------
 
-* CLK rises at 5 ns in every period. Heavy: periods 2 and 3. Light: periods 6
-* and 7. Idle: period 9, after the last running cycle has ended. Windows of
-* three periods after four of settling gave the same currents within 0.03 %.
+* CLK rises at 5 ns in every period. Heavy: period 1. Light: period 4. Idle:
+* period 6, after the last running cycle has ended. Each load settles for
+* one period; three periods after four of settling gave the same currents
+* within 0.2 %.
 let vddh_supply = -i(vvddh)
 let vddl_supply = -i(vvddl)
 let pumped1 = -i(vout1)
@@ -95,28 +96,28 @@ let across2 = v(in2) - v(out2)
 let across3 = v(in3) - v(out3)
 
 * heavy
-meas tran vddh_c_heavy integ vddh_supply from=55n to=105n
-meas tran vddl_c_heavy integ vddl_supply from=55n to=105n
-meas tran current1_heavy avg pumped1 from=55n to=105n
-meas tran across1_heavy avg across1 from=55n to=105n
-meas tran current2_heavy avg pumped2 from=55n to=105n
-meas tran across2_heavy avg across2 from=55n to=105n
-meas tran current3_heavy avg pumped3 from=55n to=105n
-meas tran across3_heavy avg across3 from=55n to=105n
+meas tran vddh_c_heavy integ vddh_supply from=30n to=55n
+meas tran vddl_c_heavy integ vddl_supply from=30n to=55n
+meas tran current1_heavy avg pumped1 from=30n to=55n
+meas tran across1_heavy avg across1 from=30n to=55n
+meas tran current2_heavy avg pumped2 from=30n to=55n
+meas tran across2_heavy avg across2 from=30n to=55n
+meas tran current3_heavy avg pumped3 from=30n to=55n
+meas tran across3_heavy avg across3 from=30n to=55n
 
 * light
-meas tran vddh_c_light integ vddh_supply from=155n to=205n
-meas tran vddl_c_light integ vddl_supply from=155n to=205n
-meas tran current1_light avg pumped1 from=155n to=205n
-meas tran across1_light avg across1 from=155n to=205n
-meas tran current2_light avg pumped2 from=155n to=205n
-meas tran across2_light avg across2 from=155n to=205n
-meas tran current3_light avg pumped3 from=155n to=205n
-meas tran across3_light avg across3 from=155n to=205n
+meas tran vddh_c_light integ vddh_supply from=105n to=130n
+meas tran vddl_c_light integ vddl_supply from=105n to=130n
+meas tran current1_light avg pumped1 from=105n to=130n
+meas tran across1_light avg across1 from=105n to=130n
+meas tran current2_light avg pumped2 from=105n to=130n
+meas tran across2_light avg across2 from=105n to=130n
+meas tran current3_light avg pumped3 from=105n to=130n
+meas tran across3_light avg across3 from=105n to=130n
 
 * idle
-meas tran vddh_c_idle integ vddh_supply from=230n to=255n
-meas tran vddl_c_idle integ vddl_supply from=230n to=255n
+meas tran vddh_c_idle integ vddh_supply from=155n to=180n
+meas tran vddl_c_idle integ vddl_supply from=155n to=180n
 
 * ----------------------------------------------------------------------------
 * Figures for the model

@@ -96,12 +96,11 @@ proc model::stage_parameters {} {
         set pumped_light [expr {$pumped_light + $current_light * $period}]
     }
 
-    # Supply charge per period: two running periods in each load window, one
-    # idle period
-    set vddh_heavy [expr {[dict get $figures vddh_c_heavy] / 2.0}]
-    set vddh_light [expr {[dict get $figures vddh_c_light] / 2.0}]
-    set vddl_heavy [expr {[dict get $figures vddl_c_heavy] / 2.0}]
-    set vddl_light [expr {[dict get $figures vddl_c_light] / 2.0}]
+    # Supply charge per period: one period in each window
+    set vddh_heavy [dict get $figures vddh_c_heavy]
+    set vddh_light [dict get $figures vddh_c_light]
+    set vddl_heavy [dict get $figures vddl_c_heavy]
+    set vddl_light [dict get $figures vddl_c_light]
     set vddl_idle [dict get $figures vddl_c_idle]
     set per_pumped [expr {($vddh_heavy - $vddh_light) / ($pumped_heavy - $pumped_light)}]
     if {$per_pumped <= 0} {

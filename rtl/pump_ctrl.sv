@@ -60,17 +60,23 @@ module pump_ctrl (
     // Ready after enough run cycles and a skip
     // A skip before any pumping cannot set it. The comparator's decisions
     // cannot tell a missing VREF from a charged reservoir (design review
-    // R9), so READY also needs the reference detector and falls with it.
+    // R9), so READY also needs the reference detector. A reference lost
+    // while enabled holds READY low until EN falls, because the loop follows
+    // a returning VREF and VNEG is far from its level while it ramps.
     logic [5:0] runs;
+    logic       vref_lost;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            runs  <= '0;
-            ready <= 1'b0;
+            runs      <= '0;
+            ready     <= 1'b0;
+            vref_lost <= 1'b0;
         end else if (en_sync) begin
             if (dec && runs != RUNS_BEFORE_READY[5:0])
                 runs <= runs + 6'd1;
             if (!vref_sync)
+                vref_lost <= 1'b1;
+            if (!vref_sync || vref_lost)
                 ready <= 1'b0;
             else if (!dec && runs == RUNS_BEFORE_READY[5:0])
                 ready <= 1'b1;

@@ -99,9 +99,11 @@ module pump_ctrl_tb;
     logic    expected_ready = 1'b0;
     logic    expected_meta  = 1'b0;
     logic    expected_vref  = 1'b0;
+    logic    expected_lost  = 1'b0;
 
     // READY is set at the first skip after RUNS run cycles while the
-    // synchronised reference detector reports VREF, and falls with it.
+    // synchronised reference detector reports VREF. A loss of VREF while
+    // enabled holds it low until EN falls.
     always begin
         #(HALF_NS);
         expected_sync = (enabled_rises >= 2);
@@ -111,6 +113,8 @@ module pump_ctrl_tb;
             if (dec && expected_runs < RUNS)
                 expected_runs = expected_runs + 1;
             if (!expected_vref)
+                expected_lost = 1'b1;
+            if (!expected_vref || expected_lost)
                 expected_ready = 1'b0;
             else if (!dec && expected_runs == RUNS)
                 expected_ready = 1'b1;
@@ -136,6 +140,7 @@ module pump_ctrl_tb;
         expected_ready = 1'b0;
         expected_meta  = 1'b0;
         expected_vref  = 1'b0;
+        expected_lost  = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -395,17 +400,31 @@ module pump_ctrl_tb;
         start_up("re-enable at 1 mA", 4000);
         regulation_window("regulation at 1 mA after re-enable", 400);
 
-        // VREF lost and restored in regulation; READY must follow it
-        wait_random_phase(10, 24990);
-        vref = 0.0;
-        periods(40);
-        if (ready !== 1'b0)
-            fail("READY still set 40 periods after VREF was lost");
-        wait_random_phase(10, 24990);
-        vref = 1.2;
-        periods(400);
-        if (ready !== 1'b1)
-            fail("READY not set again 400 periods after VREF returned");
+        // VREF lost in regulation and brought back as a step and as a
+        // ramp of 2 us; READY must stay low until EN is cycled
+        for (cycle = 0; cycle < 2; cycle = cycle + 1) begin
+            wait_random_phase(10, 24990);
+            vref = 0.0;
+            periods(40);
+            if (ready !== 1'b0)
+                fail("READY still set 40 periods after VREF was lost");
+            if (cycle == 0) begin
+                wait_random_phase(10, 24990);
+                vref = 1.2;
+            end else begin
+                repeat (80) begin
+                    periods(1);
+                    vref = vref + 0.015;
+                end
+            end
+            periods(400);
+            if (ready !== 1'b0)
+                fail("READY set again after VREF returned, with EN held high");
+            wait_random_phase(10, 24990);
+            en = 1'b0;
+            periods(draw(2, 8));
+            start_up(cycle == 0 ? "EN cycled after VREF returned" : "EN cycled after VREF ramped back", 4000);
+        end
 
         wait_random_phase(10, 24990);
         en       = 1'b0;
@@ -467,7 +486,7 @@ module pump_ctrl_tb;
                  changes_low, changes_near_before, changes_near_after, changes_high);
         if (changes_low < 20 || changes_near_before < 20 || changes_near_after < 20 || changes_high < 20)
             fail("too few decision changes in one of the arrival windows");
-        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 5 || retries < 3)
+        if (falls_in_pulse < 4 || falls_in_low < 4 || short_pulses < 16 || readies < 6 || retries < 3)
             fail("a case of the sequence did not occur");
 
         $display("sequence: %0d CKG pulses in %0d periods, EN fell %0d times during a pulse and %0d times after a run decision, %0d EN pulses shorter than a period",

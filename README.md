@@ -60,7 +60,7 @@ The top-level ports are listed below.
 | EN | input | VDDL logic | asynchronous, synchronised inside |
 | TRIM[4:0] | input | VDDL logic | code 15 at tt (section 3.2); a higher code gives a more negative VNEG |
 | VNEG | output | -6.0 V | 0.1 to 1 mA |
-| READY | output | VDDL logic | set at the first skip after 32 run cycles while the VREF detector sees VREF, cleared when it does not |
+| READY | output | VDDL logic | set at the first skip after 32 run cycles; held low from a loss of VREF (detector below about 0.6 V) until EN falls |
 
 ## 3. Results
 

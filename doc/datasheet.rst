@@ -97,7 +97,8 @@ The pins of the IP are listed below.
    * - READY
      - output
      - VDDL logic
-     - high once the loop has run 32 cycles and then skipped one
+     - high once the loop has run 32 cycles and then skipped one, with
+       VREF present since EN rose
 
 4. Operating conditions
 =======================
@@ -171,22 +172,27 @@ The rules below must be kept by the system around the IP.
    * - Rule
      - Value and reason
    * - VREF before EN
-     - VREF must be within its range before EN rises. With VREF absent the
-       tap sits near 0 V at VNEG 0 V, and only the comparator's offset
-       decides.
+     - VREF must be within its range before EN rises. A detector on VREF
+       (trip 0.57 to 0.62 V) holds READY low while VREF is absent, and a
+       loss of VREF while EN is high holds READY low until EN falls.
+       READY reports regulation to the VREF present: a VREF that sags but
+       stays above the trip moves VNEG with it and is not flagged.
    * - VREF slew
      - At most 1.2 V/us in either direction while the pump runs. A drop
        of VREF from 1.2 V to 0 V in 600 ns keeps SENSE above -0.3 V at
        every corner (-0.290 V at fast); a drop in 10 ns reaches -0.486 V
        at slow (vref_drop bench, schematic, run by hand on 2026-12-21).
    * - EN
-     - Asynchronous. Its rise reaches the clock gate on the second CLK
-       rise. Its fall stops the pump after the running cycle and clears
-       READY at once.
+     - Asynchronous and synchronised by two registers, so the first pump
+       cycle starts two to three CLK periods after EN rises. EN falling
+       stops the pump after the running cycle and clears READY at once.
    * - READY
-     - Rises after 32 running cycles and a skip decision. At 0.1 mA this
-       can take several microseconds after VNEG has settled, because the
-       running cycles after the first skip are few.
+     - Rises at the first skip after 32 running cycles. After a start
+       from 0 V this is the end of the first burst at 1 mA. At 0.1 mA,
+       and after EN returns on a charged reservoir, the running cycles
+       after the first skip are few, so READY can come several
+       microseconds after VNEG has settled (532 periods in the
+       controller testbench at 0.1 mA).
    * - Clock stopped
      - With CLK stopped or EN low, VNEG droops at (load current + 10 uA)
        / 400 pF: 2.5 V/us at 1 mA and 25 mV/us with no load.

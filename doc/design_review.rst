@@ -457,3 +457,44 @@ charged reservoir, so the change was replaced by a VREF detector (section
      - Fixed cases, and an EN retry with VREF absent.
      - With the flag gone the re-enable no longer depends on the draw;
        the retries of L1 are in the testbench.
+
+7. Review of the VREF detector
+==============================
+
+The detector that replaced the flag of section 6 is two inverters on VREF
+from VDDL, whose first stage trips at 0.57 to 0.62 V (vref_detect bench,
+tt, slow and fast). Its output is retimed by two flops in pump_ctrl and
+gates READY. It was described and reviewed in the same way, with DC
+sweeps of the detector at 11 corner crossings (trip 0.538 to 0.671 V, at
+most 8.1 nA from VDDL with VREF at 1.2 V), transients with VREF left open
+while regulating (VREF settles at -0.15 to -0.18 V and the detector reads
+it as absent) and model runs in Icarus. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - Regulating with EN high, VREF lost and then ramped back from 0 to
+       1.2 V in 2, 20 or 200 us. The loop follows VREF, the run count is
+       still full, and READY rose at the next skip with VREF at 0.60 to
+       0.64 V and VNEG at -3.0 to -3.3 V (model, 1 mA and 0.1 mA).
+     - breaks a requirement
+     - A loss of VREF while enabled holds READY low until EN falls.
+     - Done. The testbench loses VREF in regulation, brings it back as a
+       step and as a 2 us ramp, requires READY low until EN is cycled
+       and READY after it (logic bench, 0 failures).
+   * - V2
+     - VREF sags from 1.2 V to 0.7 V and stays there: the loop follows it
+       to VNEG of about -3.5 V and READY stays high.
+     - degrades a margin
+     - None on chip, because no reference more accurate than VREF
+       exists there. The datasheet states that READY reports regulation
+       to the VREF present and that the detector catches only a VREF
+       below about 0.6 V.
+     - Datasheet, timing rules.

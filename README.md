@@ -335,15 +335,14 @@ load steps switch 60 kOhm to 6 kOhm and back, 4 us each.
 
 | Corner | Error 0.1 / 0.3 / 0.5 / 1 mA | Efficiency 0.1 / 0.3 / 1 mA | PFM period 0.1 / 1 mA | Load steps, VNEG range |
 |---|---|---|---|---|
-| tt | +0.50 / +0.28 / +0.05 / -0.56 % | 32.0 / 34.5 / 35.4 % | 0.60 / 0.067 us | -1.92 to +1.86 % |
-| slow | -0.45 / -0.63 / -0.85 / -1.44 % | 30.4 / 33.1 / 34.3 % | 0.38 / 0.058 us | -2.44 to +0.44 % |
-| fast | +1.19 / +1.02 / +0.74 / +0.17 % | 32.0 / 34.2 / 34.9 % | 0.85 / 0.092 us | -1.84 to +3.12 % (miss) |
+| tt | +0.51 / +0.32 / +0.09 / -0.48 % | 32.0 / 34.5 / 35.4 % | 0.60 / 0.067 us | -1.94 to +1.90 % |
+| slow | -0.46 / -0.65 / -0.88 / -1.45 % | 30.4 / 33.1 / 34.3 % | 0.38 / 0.058 us | -2.44 to +0.43 % |
+| fast | +1.19 / +1.00 / +0.78 / +0.26 % | 32.0 / 34.2 / 34.9 % | 0.84 / 0.092 us | -1.79 to +3.12 % (miss) |
 
 The load steps stay within 3 % of -6.0 V except at fast, where the step
 from 1 mA down to 0.1 mA overshoots to +3.12 % (VNEG -6.19 V) before the
-loop skips. The sweeps ran before the last change of the model's transfer
-timing and stage windows; the model bench's own figures above are after
-it.
+loop skips. That is a transient of the model; the specification's rows
+judge the mean.
 
 ### 3.8 Controller: testbench, reset test and flow
 

@@ -26,6 +26,7 @@ alter @vsample[pulse] = [ 0 $high_level 3n 150p 150p 4.45n 25n ]
 
 * Operating points with SAMPLE low give SENSE less REF against VNEG; the
 * trip is its zero.
+let estimate = -6.0
 let code = 0
 while code < 32
   let bit = code - 2 * floor(code / 2)
@@ -39,11 +40,15 @@ while code < 32
   let bit = floor(code / 16) - 2 * floor(code / 32)
   alter @vtrim4[dc] = bit * $high_level
 
-  * Three secant steps from -6 V, because the input clamps bend the line far
-  * from it. The estimate is changed in place, so that it outlives each run.
-  let estimate = -6.0
+  * Secant steps from the previous code's trip, three for the first code,
+  * because the input clamps bend the line away from -6 V. The estimate is
+  * changed in place, so that it outlives each run.
+  let steps = 2
+  if code = 0
+    let steps = 3
+  end
   let iteration = 0
-  while iteration < 3
+  while iteration < steps
     alter @vvneg[dc] = estimate
     op
     let difference = v(xreg.sense) - v(xreg.ref)

@@ -138,6 +138,56 @@ corners of the kit move together with the process corner.
 The load is 0.1 to 1 mA (60 kOhm to 6 kOhm at -6 V). VREF must be valid
 before EN rises (section 9).
 
+5. Electrical characteristics
+============================
+
+Every row of the specification is listed below at each corner, worst
+case over the loads that the row names (1 mA and 0.1 mA where two are
+given). "CI" is the clean-clone run of ``signoff run`` on the commit
+named in section 10. The top-level decks and the stage bench simulate the
+drawn pump stage from its extraction and every other block from its
+schematic; the regulator benches are schematic; the model figures are the
+real-number model with parameters from block benches of the same run.
+
+@@ELECTRICAL@@
+
+6. Typical curves
+=================
+
+The curves below are made by ``make plots`` (``doc/plots/data.tcl`` and
+``doc/plots/curves.gp``) from the model's sweep at tt (``make sweeps``)
+and from the transistor waveforms of the CI run at tt.
+
+VNEG error and efficiency against load, model and transistors:
+
+.. image:: curve_load.png
+
+Start-up from enable at 1 mA, transistors:
+
+.. image:: curve_startup.png
+
+Ripple at 1 mA, transistors:
+
+.. image:: curve_ripple.png
+
+Load steps between 0.1 mA and 1 mA, model:
+
+.. image:: curve_steps.png
+
+7. Layout
+=========
+
+One pump stage is drawn in Magic by ``layout/pump_stage.tcl``: the two
+4 x 4 C_P arrays on top, a met3 channel below them, then six deep n-well
+tubs, each with its main switch and two body switches inside a p+ ring
+and an n+ ring, and C_aux at the outer ends. It measures 277.33 x
+214.25 um (59,418 um2) with its substrate ring, so the three stages take
+0.178 mm2. It passes the kit's DRC and matches its schematic in LVS
+(signoff/pump_stage.toml). The reservoir, hold capacitors, clocking,
+regulator and controller are not drawn.
+
+.. image:: pump_stage_layout.png
+
 8. Trim procedure
 =================
 
@@ -196,3 +246,8 @@ The rules below must be kept by the system around the IP.
    * - Clock stopped
      - With CLK stopped or EN low, VNEG droops at (load current + 10 uA)
        / 400 pF: 2.5 V/us at 1 mA and 25 mV/us with no load.
+
+10. Open limits
+===============
+
+@@OPEN@@

@@ -15,7 +15,7 @@ namespace eval model {
 # Writes a deck from the corner's header and netlist and the named fragment,
 # runs it in $SIGNOFF_DIR and returns every "name = number" line as a dict.
 # Any figure in $required that is missing or not a number stops the bench.
-proc model::ngspice {name fragment required {parameters {}} {standard_cells 0}} {
+proc model::ngspice {name fragment required {parameters {}} {standard_cells {}}} {
     variable root
     variable cells
     set folder $::env(SIGNOFF_DIR)
@@ -24,8 +24,8 @@ proc model::ngspice {name fragment required {parameters {}} {standard_cells 0}} 
 
     set lines [list "* drawdownpump model bench: $name"]
     lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-    if {$standard_cells} {
-        lappend lines ".include $cells/spice/sky130_fd_sc_hd.spice"
+    if {[llength $standard_cells]} {
+        lappend lines ".include [kit_cells $standard_cells]"
     }
     dict for {key value} $parameters {
         lappend lines ".param $key = $value"
@@ -55,6 +55,37 @@ proc model::ngspice {name fragment required {parameters {}} {standard_cells 0}} 
         }
     }
     return $figures
+}
+
+# Copies the named subcircuits out of the kit's cell netlist into
+# $SIGNOFF_DIR, because the whole file costs seconds to read in every run.
+proc model::kit_cells {names} {
+    variable cells
+    set source [open $cells/spice/sky130_fd_sc_hd.spice]
+    set file [file join $::env(SIGNOFF_DIR) standard_cells.spice]
+    set channel [open $file w]
+    set found {}
+    set copying 0
+    while {[gets $source line] >= 0} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell] && $cell in $names} {
+            set copying 1
+            lappend found $cell
+        }
+        if {$copying} {
+            puts $channel $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                set copying 0
+            }
+        }
+    }
+    close $source
+    close $channel
+    foreach name $names {
+        if {$name ni $found} {
+            error "the kit has no cell $name"
+        }
+    }
+    return $file
 }
 
 # ----------------------------------------------------------------------------
@@ -126,7 +157,8 @@ proc model::regulator_parameters {{reference 1.2}} {
     for {set code 0} {$code < 32} {incr code} {
         lappend required static_trip_$code
     }
-    set figures [ngspice regulator model_regulator.sp $required {} 1]
+    set figures [ngspice regulator model_regulator.sp $required {} \
+        {sky130_fd_sc_hd__and2_0 sky130_fd_sc_hd__nand2b_1}]
 
     set shares {}
     for {set code 0} {$code < 32} {incr code} {

@@ -31,12 +31,10 @@ switch -- $bench {
         run [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk -first 20]
     }
     regulation {
-        # Whole PFM periods after the precharged state has settled; stress
-        # and backward charge over the same window. The first firing is left
-        # out, because the boosted gates start it from their .ic values: at
-        # slow and 0.1 mA it read 3.65 % of backward charge where the later
-        # firings read at most 0.93 %.
-        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.1u -skip 1 -periods 2]]
+        # Whole PFM periods from the first firing after 0.1 us; stress and
+        # backward charge over the same window. At 1 mA the burst that
+        # catches up the droop from enable starts before 0.1 us.
+        set output [run [list tclsh [file join $tools vneg.tcl] regulation $deck $raw -from 0.1u -periods 2]]
         if {![regexp {window_start_s (\S+)} $output -> start]} {
             puts stderr "post: the regulation window has no start"
             exit 1

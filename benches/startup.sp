@@ -21,6 +21,15 @@ set num_threads=1
 * 50 ps run in 70 % of the time, but 33 % more ripple. This deck reads no
 * ripple, so it runs at 100 ps to stay inside the run-time limit at slow.
 * The figures come from benches/post.tcl.
+*
+* Start-up time is the last exit of the one-period average from the band
+* around the mean of the last 400 ns, so only exits before the stop count.
+* The average stays in the band from 0.81 us on at tt and from 1.09 us on
+* at slow. At fast the regulated mean wanders by about 1.5 %, and the
+* average came back into the band at 1.32, 1.45, 1.55, 1.68 and 1.92 us,
+* so the fast figure is the last return before the stop, and any shorter
+* run reads an earlier time there. Slow needs 1.8 us for whole PFM periods
+* in both final windows.
 tran $&run_step 2.0u
 write wave.raw
 .endc

@@ -108,9 +108,12 @@ destroy all
 
 * EN rises at 2 ns, so run follows DEC from the CLK rise at 30 ns on. The
 * print step also caps the time step, and the comparator needs 50 ps.
+* The run stops at 320 ns, which holds the CLK rise after a skip decision
+* for any run-period trip more than 11 mV above the static trip. Slow trips
+* 15 mV above it and reaches that CLK rise at 280 ns.
 let level = $trip_value
 alter @vvneg[dc] = level
-tran 50p 360n
+tran 50p 320n
 
 meas tran supply find v(vddl) at=10n
 let half = 0.5 * supply

@@ -266,28 +266,47 @@ so the comparator's decision at those codes has not been run.
 The top level holds about 900 MOS (359 of them in the synthesised
 controller), 36 NPNs, the divider and the extracted stage. Every deck runs
 one thread and saves only the vectors that its measurements read. KLU now
-runs this netlist but was no faster (design failures, note 1.1). The table
-below lists the wall time of each run in the CI run of section 3.1, with
-the machine's 8 cores shared by up to 8 runs.
+runs this netlist but was no faster (design failures, note 1.1). Nearly
+every time step sits at the cap that the print step sets, so a top-level
+run costs about 11 CPU minutes per simulated microsecond on the CI machine,
+whether the pump fires or idles.
 
-| Bench | Simulated | Step | tt | slow | fast |
+The CI run of section 3.1 took 41 minutes of wall time and 231.7 CPU
+minutes, against the 200 that a 2-core machine allows within CI's 120
+minutes, and its light-load regulation runs took 29 to 32 minutes against
+25 with 8 runs sharing the machine. signoff's time-outs are doubled
+(`patience = 2`) so that such runs finish. The decks were then shortened.
+The table below gives the simulated time before and after, the wall time
+of each run in that CI run, and the wall time of the shortened decks in
+`signoff sim` runs on 2026-12-21 (extracted stage, 7 to 8 runs sharing 8
+cores). That machine ran the unchanged 0.6 us regulation deck 10 to 50 %
+slower than CI (12.4, 10.3 and 9.3 minutes).
+
+| Bench | Simulated in CI | Simulated now | Step | CI, tt / slow / fast | `signoff sim`, tt / slow / fast |
 |---|---|---|---|---|---|
-| startup | 2.0 us | 100 ps | 21.1 min | 22.9 min | 19.5 min |
-| regulation, 1 mA | 0.6 us | 50 ps | 8.2 min | 8.6 min | 7.7 min |
-| regulation, 0.1 mA | 2.7 us | 50 ps | 29.9 min | 30.5 min | 30.0 min |
-| noload | 1.2 us | 50 ps | 13.3 min | | |
-| timing | 360 ns | 50 ps | 4.5 min | 4.7 min | 4.1 min |
-| stage, each load | 460 ns | 100 ps | 1.2 to 1.4 min | 1.4 to 1.6 min | 1.1 to 1.3 min |
-| comparator | | 50 ps | 0.7 min | 0.8 min | 0.6 min |
-| divider | DC | | 0.3 min | 0.4 min | 0.2 min |
+| startup | 2.0 us | 2.0 us | 100 ps | 21.6 / 23.9 / 21.0 min | not run |
+| regulation, 1 mA | 0.6 us | 0.5 us | 50 ps | 8.3 / 9.0 / 8.4 min | 8.7 / 9.1 / 7.7 min |
+| regulation, 0.1 mA | 2.7 us | 1.5 / 1.1 / 1.9 us | 50 ps | 31.1 / 31.8 / 29.2 min | 22.1 / 17.0 / 27.4 min |
+| noload | 1.2 us | 0.8 us | 50 ps | 13.9 min | 11.8 min |
+| timing | 360 ns | 320 ns | 50 ps | 4.6 / 5.0 / 4.7 min | 5.3 / 4.8 / 4.9 min |
+| stage, each load | 460 ns | 460 ns | 100 ps | 1.3 to 1.5 min | not run |
+| comparator | | | 50 ps | 0.9 / 0.8 / 0.6 min | not run |
+| divider | DC | | | 0.3 / 0.4 / 0.2 min | not run |
 
-The whole CI run took 41 minutes of wall time and 231.7 CPU minutes,
-against the 200 that a 2-core machine allows within CI's 120 minutes, and
-the light-load regulation runs took 30 minutes with 8 runs on the machine,
-against 25. Both are open (`ci-time` in signoff/pending). The light-load
-runs are long because the window needs two whole PFM periods after the
-second firing, and a PFM period lasts up to 0.8 us at 0.1 mA. signoff's
-time-outs are doubled (`patience = 2`) so that these runs finish.
+The light-load regulation deck now starts from the state of the CI run
+130 ns before a firing, boosted gates, p-wells and divider taps included,
+so its window starts at the first firing and needs two PFM periods after
+it. A period lasts 0.38 to 0.85 us and grows with VDDH, so the stop
+follows VDDH. At 1 mA the window starts at the first firing after the
+burst that follows enable. The shortened decks gave the figures of the CI
+run within 0.06 % of VNEG in mean error, 9 mV of ripple, 0.2 % points of
+efficiency, 3 mV of stress, deep n-well and junction bias and 0.002 %
+points of backward charge, the same idle current and PFM period within
+0.02 %, and the same set-up margin. Scaled by simulated time, the CI run
+comes to about 180 CPU minutes, and its longest run is the start-up deck
+at slow. The start-up deck keeps 2.0 us because its fast figure is the
+last return of the one-period average into the band before the stop
+(section 3.1), and every shorter run reads an earlier start-up there.
 
 The step of the decks was checked outside CI on 2026-12-21, with the
 first-cut clocking and the extracted stage. The regulation deck at fast

@@ -14,6 +14,13 @@ Rload   load  0  {rload}
 .param tran_step = 100p
 .csparam run_step = {tran_step}
 
+* The stop follows VDDH, quadratic through 3.0, 3.3 and 3.6 V (slow, tt and
+* fast).
+.param weight_slow    = {(vdd - 3.3) * (vdd - 3.6) / 0.18}
+.param weight_typical = {(vdd - 3.0) * (vdd - 3.6) / -0.09}
+.param weight_fast    = {(vdd - 3.0) * (vdd - 3.3) / 0.18}
+.csparam run_stop = {weight_slow * 1.8u + weight_typical * 1.3u + weight_fast * 2.0u}
+
 .control
 set num_threads=1
 * The print step also caps the time step. At 100 ps the regulation deck at tt
@@ -29,7 +36,8 @@ set num_threads=1
 * average came back into the band at 1.32, 1.45, 1.55, 1.68 and 1.92 us,
 * so the fast figure is the last return before the stop, and any shorter
 * run reads an earlier time there. Slow needs 1.8 us for whole PFM periods
-* in both final windows.
-tran $&run_step 2.0u
+* in both final windows. At tt 1.3 us leaves the 400 ns final window 0.5 us
+* after the average last left the band.
+tran $&run_step $&run_stop
 write wave.raw
 .endc

@@ -328,11 +328,12 @@ on the extracted stage.
        output; no figure over a shorter window.
      - Measurement tests regulation-known (mean, 200 mV ripple, 35.9712 %),
        regulation-stored-energy (40.4506 %) and regulation-skip; the same
-       first-cut design read 33.4 % at tt and 0.1 mA. The window leaves out
-       the first firing after the precharged state, whose boosted gates
-       start from .ic values (3.65 % of backward charge at slow and 0.1 mA
-       in a CI run where the later firings read at most 0.93 %). CI run:
-       efficiency 35.77 % tt, 34.68 % slow, 34.66 % fast.
+       first-cut design read 33.4 % at tt and 0.1 mA. The light-load deck
+       now starts from the state of a CI run 130 ns before a firing, so
+       the window starts at the first firing (its backward charge 0.646,
+       0.916 and 0.508 % at tt, slow and fast against 0.650, 0.927 and
+       0.512 % for later firings). CI run: efficiency 35.77 % tt,
+       34.68 % slow, 34.66 % fast.
 
 5. Review of the stage sequencing change
 ========================================

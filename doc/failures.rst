@@ -561,6 +561,65 @@ Fix
     currents added. Measurement tests with C_P in separate units and with
     two fingers per switch, one of them reversed, cover both.
 
+5.6 The light-load trip drifted while the divider settled
+---------------------------------------------------------
+
+Symptom
+    Started from the state of a firing, the 0.1 mA regulation deck moved
+    its trip by up to 40 mV over 2.5 us at fast (2026-12-21).
+Cause
+    The divider's compensation capacitors settle with a time constant of
+    about 1.3 us, and they started at rest while regulation holds them at
+    a lower mean.
+Fix
+    The deck sets the divider's taps 0, 8, 16, 24 and 31 with .ic values
+    from the same firing as the pump's nodes.
+
+5.7 A conditional block stopped a deck
+--------------------------------------
+
+Symptom
+    An .if block that chose the start values by load made ngspice report
+    undefined kit parameters (crdlp1 and others) and exit.
+Cause
+    Not analysed; the block broke the kit's parameter expressions.
+Fix
+    The start values are chosen inside each .ic expression, by VDDH, with
+    no conditional block.
+
+5.8 The start-up figure at fast follows the stop time
+-----------------------------------------------------
+
+Symptom
+    Cut at 1.4, 1.5 and 1.8 us, the CI start-up waveform at fast read
+    1.30, 1.42 and 1.66 us of start-up time, and 1.6, 1.7 and 1.9 us
+    failed the measurement's own checks (2026-12-21).
+Cause
+    The regulated mean wanders by about 1.5 % at fast, so the one-period
+    average returns into the 2 % band again and again (1.32, 1.45, 1.55,
+    1.68 and 1.92 us). The figure is the last return before the stop, not
+    the end of the start.
+Fix
+    None in the design yet. The deck keeps 2.0 us at fast, so that no
+    shorter run reads an earlier time there, and says what the figure
+    covers. The drift check in the final window has thin margin there
+    (1.54 % against 2 %).
+
+5.9 The replayed start fired one clock early
+--------------------------------------------
+
+Symptom
+    From the replayed state, the first firing of the light-load deck came
+    one clock earlier at tt and fast than in the run it was taken from,
+    and the tt ripple read 152.7 mV against 161.7 mV.
+Cause
+    The divider chain's inner nodes were not saved in that run, so they
+    start static and put the taps about 0.25 mV off.
+Fix
+    None needed; every figure stays within its tolerance. The .ic values
+    are this design's and must be taken again after a change that moves
+    the regulation levels.
+
 6. Layout
 =========
 
@@ -690,3 +749,25 @@ Cause
 Fix
     Each count is checked against the last count in the route log (DRT
     and ANT messages), and the bench fails when the two disagree.
+
+9. Controller
+=============
+
+9.1 READY rose with VREF absent
+-------------------------------
+
+Symptom
+    In the controller testbench, with VREF absent and the comparator's
+    offset at -1 mV at the tap, READY rose after 32 single runs, about
+    215 us after EN (model, 6 kOhm, 2026-12-21).
+Cause
+    The run counter added up runs that came far apart. A comparator that
+    fires at a tap of 0 V gives one run, the tap goes negative, and VNEG
+    decays back through the load to the next run.
+Fix
+    Two rules on DEC alone were tried and reviewed (a count that restarts
+    on a skip before eight unbroken runs, and a flag on a first burst of
+    one run). Neither can tell a missing VREF from a charged reservoir
+    (design review record, section 6). A VREF detector now gates READY,
+    and a loss of VREF holds READY low until EN falls (section 7 of that
+    record).

@@ -14,24 +14,24 @@
 set num_threads=1
 * The print step also caps the time step; 50 ps as in the regulation deck,
 * whose comparator decisions came out late at 200 ps.
-tran 50p 0.55u
+tran 50p 0.8u
 
-* Firing from enable to 0.2 us, quiet time after it
+* Firing from enable to 0.4 us, quiet time after it
 * The firing ends by 0.13 us and VNEG then droops in a straight line. Quiet
 * windows of 0.1 to 0.7 us gave the same idle current and PFM period within
 * 0.02 % at tt, so the quiet window is 12 clock periods.
 let supply = -i(vvddh) - i(vvddl)
-meas tran charge_firing integ supply from=10n to=0.2u
-meas tran current_quiet avg supply from=0.25u to=0.55u
+meas tran charge_firing integ supply from=10n to=0.4u
+meas tran current_quiet avg supply from=0.5u to=0.8u
 meas tran vneg_before avg v(vneg) from=5n to=15n
-meas tran vneg_after avg v(vneg) from=0.2u to=0.25u
-meas tran vneg_end avg v(vneg) from=0.5u to=0.55u
+meas tran vneg_after avg v(vneg) from=0.4u to=0.5u
+meas tran vneg_end avg v(vneg) from=0.7u to=0.8u
 
 * PFM period from the droop of the same run
 let droop_rate = (vneg_end - vneg_after) / 0.3u
 let step = vneg_before - vneg_after
 let period = step / droop_rate
-let extra = charge_firing - current_quiet * 0.19u
+let extra = charge_firing - current_quiet * 0.39u
 * A run with no firing or no droop has no figure, so the row fails
 if (step > 0.01) & (droop_rate > 0)
   let idle_ua = 1e6 * (current_quiet + extra / period)

@@ -19,7 +19,7 @@ Rload   load  0  {rload}
 .param weight_slow    = {(vdd - 3.3) * (vdd - 3.6) / 0.18}
 .param weight_typical = {(vdd - 3.0) * (vdd - 3.6) / -0.09}
 .param weight_fast    = {(vdd - 3.0) * (vdd - 3.3) / 0.18}
-.csparam run_stop = {weight_slow * 1.8u + weight_typical * 1.3u + weight_fast * 2.0u}
+.csparam run_stop = {weight_slow * 1.8u + weight_typical * 1.8u + weight_fast * 2.0u}
 
 .control
 set num_threads=1
@@ -36,8 +36,10 @@ set num_threads=1
 * average came back into the band at 1.32, 1.45, 1.55, 1.68 and 1.92 us,
 * so the fast figure is the last return before the stop, and any shorter
 * run reads an earlier time there. Slow needs 1.8 us for whole PFM periods
-* in both final windows. At tt 1.3 us leaves the 400 ns final window 0.5 us
-* after the average last left the band.
+* in both final windows, and so does tt: a run of 1.3 us there had none in
+* the window before the final one. The CI waveform at tt cut at 1.6 and
+* 1.8 us read the same start-up time and a final error 0.06 to 0.11 % from
+* the 2.0 us run.
 tran $&run_step $&run_stop
 write wave.raw
 .endc

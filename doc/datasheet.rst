@@ -250,4 +250,35 @@ The rules below must be kept by the system around the IP.
 10. Open limits
 ===============
 
-@@OPEN@@
+The limits below are not met by this version of the IP, or are met only
+in part. Each stands in the project's list of open items with its best
+figure.
+
+- **Device stress.** The pump's own devices see more than the 4.0 V
+  allowed between any two MOS terminals: @@STRESS@@. A rising plate lifts
+  its node past VIN before the aux boost arrives. Four recorded attempts
+  at ordering each stage's edges have not landed (section 3.3 of the
+  README), and no soft start is designed.
+- **Junction forward bias.** The project's limit of 0.5 V on any NMOS n+
+  junction is missed by about 0.3 V, at the comparator's reset nodes, at
+  body switches during fast edges and at the aux drivers' outputs.
+- **Node excursions in a stage.** A receiving node rises up to 1.95 V
+  above VIN and a delivering node falls up to 1.15 V below VOUT (stage
+  bench, fast), against 0.5 V aimed at.
+- **Efficiency.** 35 % at 1 mA, against the stretch goal of 45 %.
+- **Start-up figure at fast.** The regulated mean wanders by about 1.5 %
+  at fast, so the one-period average of VNEG keeps returning into the
+  2 % band, and the start-up time there is the last return before the
+  deck's stop.
+- **Load steps.** In the model, a step from 1 mA to 0.1 mA at fast
+  overshoots VNEG to 3.12 % beyond -6.0 V before the loop skips.
+- **READY and VREF.** A VREF that sags but stays above the detector's
+  trip (about 0.6 V) moves VNEG with it without clearing READY.
+- **Junction model.** The extracted stage brings back the junction areas
+  of the main switches that the schematic models with vertical NPNs, so
+  each n+ junction of the drawn stage is counted twice in simulation.
+- **Model fidelity.** The model's unregulated VNEG agrees with the
+  transistors within 0.5 %, but its regulated mean differs from the
+  transistor runs by up to 0.7 % of VNEG at 1 mA, and the trim figures
+  come from the model.
+

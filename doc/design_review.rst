@@ -366,7 +366,11 @@ did not land.
        strength, sensing the last stage.
      - Top-level start-up deck at fast with the change: 4.64 V, -3.21 %,
        93 % backward charge in the first cycles. The change did not land
-       (design failures, note 3.7).
+       (design failures, note 3.7). Attempt 9 latched the interlock and
+       timed out both weak phases: start-up deck 3.90 V at fast, 3.94 V
+       at tt with VDDH 3.6 V, 3.40 V at slow, every start settled (design
+       failures, note 3.9). It misses the stage rows of C3 and C4 and was
+       not reviewed again, so it is not in the design.
    * - C2
      - Clamp body switch junctions 0.63 V forward at tt in steady state
        and 0.79 V in a start.

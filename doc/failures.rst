@@ -204,8 +204,10 @@ Fix
     The bleeders hold X1 and X2 at ground while EN is low. The start-up
     stress itself stays open. The edge ordering of note 3.7 brought it to
     3.80 V at tt but stalled stage 3 in a start at fast, so it is not in
-    the design. A soft start (reduced plate swing while the steps build)
-    is not designed yet.
+    the design. The interlock of note 3.9 meets the row at every corner
+    without a soft start (3.90 V at fast), but it is not in the design
+    either. A soft start (reduced plate swing while the steps build) is
+    not designed yet.
 
 3.3 The input switch's gate lagged a falling plate
 --------------------------------------------------
@@ -317,7 +319,9 @@ Fix
     -3.21 % and 93 % backward charge in the first cycles. The first-cut
     clocking stays in the design. The attempt stays in the project's
     history (commit d547435), and its interlock needs hysteresis, a
-    time-out or sensing of the last stage before it can return.
+    time-out or sensing of the last stage before it can return. Attempts
+    4 to 10 repaired the start-up interlock (note 3.9); the stage bench
+    still misses the excursion and boost-margin rows.
 
 3.8 Inner nodes of the attempt's drivers
 ----------------------------------------
@@ -335,6 +339,34 @@ Fix
     An inverter of the other plate and a plain inverter detector, equal
     loads on both shifter nodes, and retimed pre-drivers. A dip of 0.29 V
     below ground remained on the shifter (3.89 V at fast).
+
+3.9 A weak plate edge stalled a start (attempts 4 to 10)
+-------------------------------------------------------
+
+Symptom
+    In a start from rest at fast with the edge ordering of note 3.7, PA3
+    rose once, AA3 never rose and the stress reached 4.48 V (start of the
+    pump and clocking alone, 600 ns, 2026-12-21). With a first latch and
+    time-outs, a fall time-out of 4.7 ns gave 4.25 V in the first cycle,
+    and the strong pull-down, which followed the other plate's level,
+    pulled a latched rising plate down.
+Cause
+    Early in a start the reservoir lags, so a stage's output sits above
+    its input. A gate left high keeps the input switch on, so the node
+    cannot float and the 25 um rise cannot lift the plate. A falling plate
+    pushed back over the interlock level made the other plate chatter.
+Fix
+    Attempt 9 latches the interlock, holds the strong pull-down off
+    during a latched rise, and takes the rise strong after about 3 ns
+    (the fall after about 10 ns). The start-up deck read 3.90 V at fast,
+    3.94 V at tt with VDDH 3.6 V, 3.40 V at slow and 3.64 V at tt, every
+    start settled, and the regulation deck at 1 mA read 3.90 V at fast
+    and 3.62 V at tt. The stage bench still missed receive_overshoot
+    (0.75 V), deliver_undershoot (0.63 V) and boost_margin (-0.131 V at
+    slow and 0.1 mA; the drivers of d547435 read -0.133 V on the same
+    bench), so the change did not land; it stays in the project's
+    history (commit f4371fc) and is described in "drawdownpump pump stage
+    sequencing".
 
 4. Regulator
 ============

@@ -179,11 +179,25 @@ the landed design.
 | attempt 2 | slow | 0.71 V | 0.66 V | 0.013 V | 3.32 V | 0.58 V |
 | attempt 2 | fast | 0.80 V | 0.61 V | 0.045 V | 3.89 V | 0.49 V |
 | attempt 3 | all | 0.51 to 0.69 V | 0.27 to 0.53 V | -0.06 V | 3.90 V | 0.56 V |
+| attempt 9 | tt | 0.73 V | 0.62 V | -0.113 V | 3.64 V | 0.64 V |
+| attempt 9 | slow | 0.75 V | 0.62 V | -0.131 V | 3.33 V | 0.68 V |
+| attempt 9 | fast | 0.75 V | 0.58 V | -0.106 V | 3.90 V | 0.56 V |
+| attempt 10 | slow, 0.1 mA | 0.58 V | 0.46 V | -0.130 V | 3.33 V | 0.68 V |
+| attempt 2, again | slow, 0.1 mA | 0.58 V | 0.44 V | -0.133 V | 3.32 V | not read |
 
 Attempt 2 also met the stress rows in the regulation deck with the
 extracted stage (3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA), but a
 start at fast stalled stage 3 (4.64 V, VNEG 3.21 % off, design review C1),
-so it did not land. The capability bench (`stage_capability`, every
+so it did not land. Attempts 4 to 10 (design failures, note 3.9;
+"drawdownpump pump stage sequencing", section 5) latched the plate
+interlock and timed out both weak phases. Attempt 9 met the start-up deck
+at every corner and at tt with VDDH 3.6 V (at most 3.94 V, within 0.62 %
+of the target, no soft start) and read 3.90 V at fast in the regulation
+deck at 1 mA, but it missed the stage bench's excursion rows and its
+boost margin (-0.131 V at slow and 0.1 mA), a row that the landed design
+meets, so it did not land either (commit f4371fc). On today's stage bench
+and pump core the drivers of attempt 2 read -0.133 V of boost margin at
+slow and 0.1 mA, so the earlier attempt-2 rows above are out of date. The capability bench (`stage_capability`, every
 period, 2 us, slow, 1 mA, run by hand) reached an unregulated VNEG of
 -6.746 V with attempt 2 and -6.667 V with the first-cut netlist, against
 the -6.4 V that section 4.1 of the architecture asks for.

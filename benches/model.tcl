@@ -73,9 +73,11 @@ if {[catch {
     set worst 0.0
     foreach {load name} {6000 1ma 60000 100ua} {
         set regulated [model::run $binary [list +regulate +trim=15 +load_ohm=$load] \
-            {vneg_error_pct ripple_mv efficiency_pct pfm_period_us}]
+            {vneg_error_pct ripple_mv efficiency_pct}]
         foreach {key unit} {vneg_error pct ripple mv efficiency pct pfm_period us} {
-            figure ${key}_${name}_$unit [dict get $regulated ${key}_$unit]
+            if {[dict exists $regulated ${key}_$unit]} {
+                figure ${key}_${name}_$unit [dict get $regulated ${key}_$unit]
+            }
         }
         set error [dict get $regulated vneg_error_pct]
         if {abs($error) >= abs($worst)} {

@@ -168,6 +168,7 @@ module model_tb;
     // ------------------------------------------------------------------------
 
     integer code, settle_firings, window_firings;
+    logic   regulating;
     real    stop_us, heavy_ohm, light_ohm, step_us;
 
     initial begin
@@ -196,16 +197,36 @@ module model_tb;
             #(2.0 * PERIOD_NS) en = 1'b1;
             settle_firings = 6;
             window_firings = 6;
-            repeat (settle_firings) @(fired);
-            open_window();
-                repeat (window_firings) @(fired);
-            window = 1'b0;
+            regulating     = 1'b0;
+
+            // A pump that cannot reach the trip never skips. Its mean is
+            // then taken over the last 10 us of 60 us, whole periods of a
+            // pump that runs in every one.
+            fork
+                begin
+                    repeat (settle_firings) @(fired);
+                    open_window();
+                    repeat (window_firings) @(fired);
+                    window     = 1'b0;
+                    regulating = 1'b1;
+                end
+                begin
+                    #(50000.0);
+                    open_window();
+                    #(10000.0);
+                    window = 1'b0;
+                end
+            join_any
+            disable fork;
+
             $display("firings = %0d", firings);
+            $display("regulating = %0d", regulating);
             $display("vneg_mean_v = %.5f", window_mean());
             $display("vneg_error_pct = %.4f", 100.0 * (window_mean() / TARGET_V - 1.0));
             $display("ripple_mv = %.2f", 1000.0 * (vneg_max - vneg_min));
             $display("efficiency_pct = %.3f", window_efficiency());
-            $display("pfm_period_us = %.4f", window_ns / window_firings / 1000.0);
+            if (regulating)
+                $display("pfm_period_us = %.4f", window_ns / window_firings / 1000.0);
             $display("ready = %b", ready);
         end
 

@@ -141,15 +141,159 @@ before EN rises (section 9).
 5. Electrical characteristics
 ============================
 
-Every row of the specification is listed below at each corner, worst
-case over the loads that the row names (1 mA and 0.1 mA where two are
-given). "CI" is the clean-clone run of ``signoff run`` on the commit
-named in section 10. The top-level decks and the stage bench simulate the
+Every row of the specification is listed below at each corner. Where a
+row is judged at two loads the cell gives 1 mA / 0.1 mA, and a row over
+mismatch gives the range of its 20 samples. "CI" is the run of ``signoff
+run`` on a clean clone of commit 5f484db on 2026-12-21. The top-level decks and the stage bench simulate the
 drawn pump stage from its extraction and every other block from its
 schematic; the regulator benches are schematic; the model figures are the
 real-number model with parameters from block benches of the same run.
 
-@@ELECTRICAL@@
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 14 14 14 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run and netlist
+   * - function_typical
+     - within +-3 %
+     - -0.7759 %
+     - 
+     - 
+     - CI, startup, extracted stage
+   * - function_corners
+     - within +-3 %
+     - -0.7759 %
+     - -0.6741 %
+     - -1.149 %
+     - CI, startup, extracted stage
+   * - vneg_error
+     - within +-3 %
+     - -1.215 / 0.2064 %
+     - -1.59 / -0.3109 %
+     - -0.8298 / 0.7634 %
+     - CI, regulation, extracted stage
+   * - ripple
+     - at most 300 mV
+     - 165 mV
+     - 152.4 mV
+     - 209.8 mV
+     - CI, regulation, extracted stage
+   * - backward_charge
+     - at most 2 %
+     - 0.6299 / 0.65 %
+     - 0.8995 / 0.9271 %
+     - 0.4937 / 0.5123 %
+     - CI, regulation, extracted stage
+   * - startup
+     - at most 10 us
+     - 0.789 us
+     - 1.076 us
+     - 1.773 us
+     - CI, startup, extracted stage
+   * - stress_startup
+     - at most 4.0 V
+     - 5.265 V
+     - 4.746 V
+     - 5.702 V
+     - CI, startup, extracted stage
+   * - stress_steady
+     - at most 4.0 V
+     - 4.008 / 4.008 V
+     - 3.598 / 3.598 V
+     - 4.501 / 4.475 V
+     - CI, regulation, extracted stage
+   * - dnw_startup
+     - at most 0 V
+     - -1.772 V
+     - -1.719 V
+     - -1.782 V
+     - CI, startup, extracted stage
+   * - dnw_steady
+     - at most 0 V
+     - -2.785 / -2.794 V
+     - -2.674 / -2.678 V
+     - -2.85 / -2.863 V
+     - CI, regulation, extracted stage
+   * - efficiency
+     - at least 30 %
+     - 35.75 %
+     - 34.58 %
+     - 34.59 %
+     - CI, regulation, extracted stage
+   * - efficiency_typical
+     - at least 45 % (stretch)
+     - 35.75 %
+     - 
+     - 
+     - CI, regulation, extracted stage
+   * - idle_current
+     - at most 150 uA
+     - 47.75 uA
+     - 
+     - 
+     - CI, noload, extracted stage
+   * - model_agreement
+     - at most 2 %
+     - 0.2548 %
+     - 0.4786 %
+     - 0.05725 %
+     - CI, model bench, model and extracted stage
+   * - trim
+     - within +-1 %, every sample
+     - -0.8252 to 0.7101 %
+     - 
+     - 
+     - CI, trim bench, model
+   * - untrimmed
+     - within +-4 % (stretch)
+     - -0.5992 to 2.361 %
+     - 
+     - 
+     - CI, trim bench, model
+   * - logic_bench
+     - 0 failures
+     - 0 
+     - 
+     - 
+     - CI, logic bench, RTL and netlist
+   * - logic_reset
+     - 0 unknowns
+     - 0 
+     - 
+     - 
+     - CI, logic bench, netlist
+   * - flow_violations
+     - 0
+     - 0 
+     - 
+     - 
+     - CI, flow bench, routed
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.6877 ns
+     - 
+     - 
+     - CI, flow bench, routed
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.2055 ns
+     - 
+     - 
+     - CI, flow bench, routed
+
+The project adds rows of its own, with the same runs: the largest forward
+bias of any NMOS n+ junction (0.80 to 0.84 V against 0.5 V, missed), the
+stage bench's node excursions and stress (missed) and boost timing (met),
+the DEC set-up margin to CLK (2.71 ns at slow against 0.4 ns), the
+comparator's offset (at most 0.58 mV), the trim span at every corner and
+over mismatch (at least -8.34 % and +9.35 %), the VREF detector's trip
+(0.573 to 0.617 V) and the model's regulated error at code 15 (at most
+1.44 %). The README's results table lists them all.
 
 6. Typical curves
 =================
@@ -255,7 +399,7 @@ in part. Each stands in the project's list of open items with its best
 figure.
 
 - **Device stress.** The pump's own devices see more than the 4.0 V
-  allowed between any two MOS terminals: @@STRESS@@. A rising plate lifts
+  allowed between any two MOS terminals: 5.70 V at start-up and 4.50 V in steady state at fast (CI). A rising plate lifts
   its node past VIN before the aux boost arrives. Four recorded attempts
   at ordering each stage's edges have not landed (section 3.3 of the
   README), and no soft start is designed.

@@ -68,65 +68,75 @@ The top-level ports are listed below.
 
 All figures below come from one CI run on a clean clone (`.ci/run`, which
 runs `signoff run` on signoff/pump_stage.toml and signoff/drawdownpump.toml)
-on 2026-12-21, whose verdicts were SIGNOFF PASS for pump_stage and
-SIGNOFF OPEN for drawdownpump. The top-level decks (startup, regulation,
-noload, timing) and the stage bench simulate the extracted pump stage with
-every other block from its schematic; signoff's own table says "schematic"
-for all of them, because a configuration of kind models cannot tell the
-two apart. The regulator benches are schematic. Corners are tt (3.3 V,
-1.8 V, 27 C), slow (ss, res and cap low, 3.0 V, 1.62 V, 0 C) and fast (ff,
-res and cap high, 3.6 V, 1.98 V, 70 C). Where a row is judged at two loads
-the table gives 1 mA / 0.1 mA. Rows below the specification's are the
-project's own. Every row that is missed or not built stands in
-`signoff/pending` with its reason. The table below gives the worst figure
-of each row at each corner.
+on 2026-12-21, commit 5f484db, whose verdicts were SIGNOFF PASS for
+pump_stage and SIGNOFF OPEN for drawdownpump. The top-level decks
+(startup, regulation, noload, timing) and the stage bench simulate the
+extracted pump stage with every other block from its schematic; signoff's
+own table says "schematic" for all of them, because a configuration of
+kind models cannot tell the two apart. The regulator, divider and
+detector benches are schematic. The model rows compare or run the
+real-number model with parameters from block benches of the same run.
+Corners are tt (3.3 V, 1.8 V, 27 C), slow (ss, res and cap low, 3.0 V,
+1.62 V, 0 C) and fast (ff, res and cap high, 3.6 V, 1.98 V, 70 C). Where a
+row is judged at two loads the table gives 1 mA / 0.1 mA. The rows from
+junction_forward_startup down are the project's own. Every row that is
+missed stands in `signoff/pending` with its reason. The table below gives
+the worst figure of each row at each corner.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | within +-3 % | -0.83 % |  |  | CI, startup | extracted stage | met |
-| function_corners | within +-3 % | -0.83 % | -0.87 % | -0.80 % | CI, startup | extracted stage | met |
-| vneg_error | within +-3 % | -1.16 % / 0.22 % | -1.57 % / -0.30 % | -0.83 % / 0.71 % | CI, regulation | extracted stage | met |
-| ripple | at most 300 mV | 165 mV | 153 mV | 210 mV | CI, regulation | extracted stage | met |
+| function_typical | within +-3 % | -0.78 % |  |  | CI, startup | extracted stage | met |
+| function_corners | within +-3 % | -0.78 % | -0.67 % | -1.15 % | CI, startup | extracted stage | met |
+| vneg_error | within +-3 % | -1.22 % / 0.21 % | -1.59 % / -0.31 % | -0.83 % / 0.76 % | CI, regulation | extracted stage | met |
+| ripple | at most 300 mV | 165 mV | 152 mV | 210 mV | CI, regulation | extracted stage | met |
 | backward_charge | at most 2 % | 0.63 % / 0.65 % | 0.90 % / 0.93 % | 0.49 % / 0.51 % | CI, regulation | extracted stage | met |
-| startup | at most 10 us | 0.79 us | 1.07 us | 1.90 us | CI, startup | extracted stage | met |
+| startup | at most 10 us | 0.79 us | 1.08 us | 1.77 us | CI, startup | extracted stage | met |
 | stress_startup | at most 4.0 V | 5.26 V | 4.75 V | 5.70 V | CI, startup | extracted stage | missed |
-| stress_steady | at most 4.0 V | 4.01 V / 4.01 V | 3.60 V / 3.60 V | 4.50 V / 4.48 V | CI, regulation | extracted stage | missed |
+| stress_steady | at most 4.0 V | 4.01 V / 4.01 V | 3.60 V / 3.60 V | 4.50 V / 4.47 V | CI, regulation | extracted stage | missed |
 | dnw_startup | at most 0 V | -1.77 V | -1.72 V | -1.78 V | CI, startup | extracted stage | met |
 | dnw_steady | at most 0 V | -2.79 V / -2.79 V | -2.67 V / -2.68 V | -2.85 V / -2.86 V | CI, regulation | extracted stage | met |
-| efficiency | at least 30 % | 35.77 % | 34.68 % | 34.66 % | CI, regulation | extracted stage | met |
-| efficiency_typical | at least 45 % (stretch) | 35.77 % |  |  | CI, regulation | extracted stage | missed (stretch) |
-| idle_current | at most 150 uA | 40.3 uA |  |  | CI, noload | extracted stage | met |
-| junction_forward_startup | at most 0.5 V | 0.80 V | 0.84 V | 0.82 V | CI, startup | extracted stage | missed |
-| junction_forward_steady | at most 0.5 V | 0.80 V / 0.80 V | 0.81 V / 0.81 V | 0.81 V / 0.80 V | CI, regulation | extracted stage | missed |
+| efficiency | at least 30 % | 35.75 % | 34.58 % | 34.59 % | CI, regulation | extracted stage | met |
+| efficiency_typical | at least 45 % (stretch) | 35.75 % |  |  | CI, regulation | extracted stage | missed (stretch) |
+| idle_current | at most 150 uA | 47.7 uA |  |  | CI, noload | extracted stage | met |
+| model_agreement | at most 2 % | 0.25 % | 0.48 % | 0.06 % | CI, model | model against extracted stage | met |
+| trim | within +-1 % every sample | -0.83 to 0.71 % (20 samples) |  |  | CI, trim | model, regulator schematic | met |
+| untrimmed | within +-4 % (stretch) | -0.60 to 2.36 % (20 samples) |  |  | CI, trim | model, regulator schematic | met (stretch) |
+| logic_bench | 0 | 0  |  |  | CI, logic | RTL and synthesised netlist | met |
+| logic_reset | 0 | 0  |  |  | CI, logic | synthesised netlist | met |
+| flow_violations | 0 | 0  |  |  | CI, flow | routed pump_ctrl | met |
+| flow_slack_slow | at least 0 ns | 0.688 ns |  |  | CI, flow | routed pump_ctrl | met |
+| flow_slack_fast | at least 0 ns | 0.205 ns |  |  | CI, flow | routed pump_ctrl | met |
+| junction_forward_startup | at most 0.5 V | 0.80 V | 0.84 V | 0.81 V | CI, startup | extracted stage | missed |
+| junction_forward_steady | at most 0.5 V | 0.81 V / 0.81 V | 0.81 V / 0.81 V | 0.80 V / 0.81 V | CI, regulation | extracted stage | missed |
 | gate_lead | at most 0.7 V | 0.57 V / 0.57 V | 0.50 V / 0.50 V | 0.64 V / 0.64 V | CI, stage | extracted stage | met |
 | boost_margin | at least 0 V | 0.99 V / 0.75 V | 0.80 V / 0.58 V | 1.15 V / 0.95 V | CI, stage | extracted stage | met |
 | stress_stage | at most 4.0 V | 4.01 V / 4.01 V | 3.63 V / 3.63 V | 4.39 V / 4.39 V | CI, stage | extracted stage | missed |
 | receive_overshoot | at most 0.5 V | 1.64 V / 1.47 V | 1.35 V / 1.09 V | 1.95 V / 1.84 V | CI, stage | extracted stage | missed |
 | deliver_undershoot | at most 0.5 V | 1.02 V / 0.86 V | 0.87 V / 0.63 V | 1.15 V / 1.03 V | CI, stage | extracted stage | missed |
-| dec_setup_margin | at least 0.4 ns | 5.09 ns | 2.71 ns | 6.10 ns | CI, timing | extracted stage | met |
+| dec_setup_margin | at least 0.4 ns | 5.10 ns | 2.71 ns | 6.12 ns | CI, timing | extracted stage | met |
 | comparator_offset | within +-2.9 mV | 0.25 mV | 0.13 mV | 0.58 mV | CI, comparator | schematic | met |
 | divider_span_low | at most -8 % | -9.43 % | -9.63 % | -9.26 % | CI, divider | schematic | met |
 | divider_span_high | at least 8 % | 10.25 % | 10.28 % | 10.23 % | CI, divider | schematic | met |
-| regulator_span_low | at most -8 % every sample | -10.12 to -8.34 % (20 samples) |  |  | CI, regulator | schematic | met |
-| regulator_span_high | at least 8 % every sample | 9.35 to 11.68 % (20 samples) |  |  | CI, regulator | schematic | met |
+| regulator_span_low | at most -8 % every sample | -10.14 to -8.34 % (20 samples) |  |  | CI, trim | schematic | met |
+| regulator_span_high | at least 8 % every sample | 9.35 to 11.69 % (20 samples) |  |  | CI, trim | schematic | met |
+| model_regulation | within +-3 % | 0.52 % | -1.44 % | 1.19 % | CI, model | model | met |
+| vref_detect_threshold | 0.3 to 0.9 V | 0.608 V | 0.573 V | 0.617 V | CI, vref_detect | schematic | met |
 | pumped (pump_stage.toml) | at least 75 % | 83.17 % | 81.96 % | 84.07 % | CI, pump_stage | extracted stage | met |
-| untrimmed (stretch), trim |  |  |  |  | none | none | not built |
-| model_agreement |  |  |  |  | none | none | not built |
-| logic_bench, logic_reset |  |  |  |  | none | none | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast |  |  |  |  | none | none | not built |
-
 
 The stress, junction and excursion rows share one cause. A rising plate
 lifts its pumping node past VIN by the swing less the stage step before the
 aux boost turns the input switch on (design review R13). The edge ordering
-that met the stress rows in steady state stalled a start at fast and did
-not land (section 3.3, design failures note 3.7). The junction rows also
-read the aux drivers' outputs and the StrongARM's reset nodes below ground
-(notes 3.1 and 4.10). At fast the regulated mean wanders by about 1.5 %
-over a few hundred nanoseconds, so the one-period average leaves the 2 %
-band until 1.90 us; the startup row still holds. The backward charge of
-the first 20 start-up cycles reads 0.60 % at tt, 0.77 % at slow and 0.56 %
-at fast (no row reads it).
+that met the stress rows did not land (section 3.3, design failures notes
+3.7 and 3.9). The junction rows also read the aux drivers' outputs and the
+StrongARM's reset nodes below ground (notes 3.1 and 4.10). At fast the
+regulated mean wanders by about 1.5 %, so the one-period average leaves
+the 2 % band until late in the run; the startup row still holds (note
+5.8). The idle current rose from 40.3 uA in the previous CI run to
+47.7 uA. The quiet current rose by 1.3 uA, about what the controller's
+three new registers (reference synchroniser and loss flag) draw at
+40 MHz, and the deck's single firing ended 46 mV less deep for 6 % more
+charge, which shortens the PFM period that the estimate assumes (14.2 to
+12.3 us). The deck's figure rests on one firing.
 
 ### 3.2 Trim code
 

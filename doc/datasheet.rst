@@ -293,7 +293,7 @@ the DEC set-up margin to CLK (2.71 ns at slow against 0.4 ns), the
 comparator's offset (at most 0.58 mV), the trim span at every corner and
 over mismatch (at least -8.34 % and +9.35 %), the VREF detector's trip
 (0.573 to 0.617 V) and the model's regulated error at code 15 (at most
-1.44 %). The README's results table lists them all.
+1.44 %). The project's table of results lists them all.
 
 6. Typical curves
 =================
@@ -327,7 +327,7 @@ tubs, each with its main switch and two body switches inside a p+ ring
 and an n+ ring, and C_aux at the outer ends. It measures 277.33 x
 214.25 um (59,418 um2) with its substrate ring, so the three stages take
 0.178 mm2. It passes the kit's DRC and matches its schematic in LVS
-(signoff/pump_stage.toml). The reservoir, hold capacitors, clocking,
+(the stage's own sign-off configuration). The reservoir, hold capacitors, clocking,
 regulator and controller are not drawn.
 
 .. image:: pump_stage_layout.png
@@ -399,10 +399,12 @@ in part. Each stands in the project's list of open items with its best
 figure.
 
 - **Device stress.** The pump's own devices see more than the 4.0 V
-  allowed between any two MOS terminals: 5.70 V at start-up and 4.50 V in steady state at fast (CI). A rising plate lifts
-  its node past VIN before the aux boost arrives. Four recorded attempts
-  at ordering each stage's edges have not landed (section 3.3 of the
-  README), and no soft start is designed.
+  allowed between any two MOS terminals: 5.70 V at start-up and 4.50 V
+  in steady state at fast (CI). A rising plate lifts its node past VIN
+  before the aux boost arrives. Ten recorded attempts at ordering each
+  stage's edges have not landed. The best (attempt 9) met both stress
+  rows but broke the stage bench's boost margin (design failures, notes
+  3.7 and 3.9), and no soft start is designed.
 - **Junction forward bias.** The project's limit of 0.5 V on any NMOS n+
   junction is missed by about 0.3 V, at the comparator's reset nodes, at
   body switches during fast edges and at the aux drivers' outputs.

@@ -12,9 +12,25 @@ namespace eval model {
 # Simulations
 # ----------------------------------------------------------------------------
 
+# Every "name = number" line of a log as a dict. Any name in $required that
+# is missing or not a number stops the bench.
+proc model::figures {text required source} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    foreach key $required {
+        if {![dict exists $figures $key]} {
+            error "$source: no figure $key"
+        }
+    }
+    return $figures
+}
+
 # Writes a deck from the corner's header and netlist and the named fragment,
-# runs it in $SIGNOFF_DIR and returns every "name = number" line as a dict.
-# Any figure in $required that is missing or not a number stops the bench.
+# runs it in $SIGNOFF_DIR and returns its figures.
 proc model::ngspice {name fragment required {parameters {}} {standard_cells {}}} {
     variable root
     variable cells
@@ -43,18 +59,7 @@ proc model::ngspice {name fragment required {parameters {}} {standard_cells {}}}
     set text [read $channel]
     close $channel
 
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    foreach key $required {
-        if {![dict exists $figures $key]} {
-            error "$name: no figure $key in $log"
-        }
-    }
-    return $figures
+    return [figures $text $required "$name ($log)"]
 }
 
 # Copies the named subcircuits out of the kit's cell netlist into
@@ -212,16 +217,5 @@ proc model::run {binary arguments required} {
     if {[catch {exec vvp -n $binary {*}$arguments 2>@1} text]} {
         error "model run $arguments failed: $text"
     }
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    foreach key $required {
-        if {![dict exists $figures $key]} {
-            error "model run $arguments printed no $key"
-        }
-    }
-    return $figures
+    return [figures $text $required "model run $arguments"]
 }

@@ -46,7 +46,9 @@ plot data."/ripple.csv" using 1:2 with lines title "transistors, tt, 6 kOhm"
 # Load steps between 0.1 and 1 mA
 set output out."/curve_steps.png"
 set ylabel "VNEG (V)"
+set yrange [-6.4:-5.6]
 set y2label "load (kOhm)"
+set y2range [0:70]
 set y2tics
 set ytics nomirror
 plot data."/steps.csv" using 1:2 with lines title "VNEG, model, tt", \

@@ -56,6 +56,7 @@ while code < 32
     if iteration = 0
       let string_current = -i(vvref)
       set reference_current = "$&string_current"
+      set reference_level = "$&estimate"
     end
     destroy all
 
@@ -75,6 +76,7 @@ while code < 32
   if code = 16
     set trip_code16 = "$&trip"
     echo "reference_current = $reference_current"
+    echo "reference_level = $reference_level"
   end
   if code = 31
     set trip_code31 = "$&trip"

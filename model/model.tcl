@@ -158,7 +158,7 @@ proc model::stage_parameters {} {
 # The comparator's offset at the tap comes from its decision at code 16; the
 # decisions at codes 0 and 31 give the trim span.
 proc model::regulator_parameters {{reference 1.2}} {
-    set required {reference_current decision_trip_16 decision_trip_0 decision_trip_31}
+    set required {reference_current reference_level decision_trip_16 decision_trip_0 decision_trip_31}
     for {set code 0} {$code < 32} {incr code} {
         lappend required static_trip_$code
     }
@@ -184,7 +184,7 @@ proc model::regulator_parameters {{reference 1.2}} {
     return [dict create \
         SHARE_FILE "\"$file\"" \
         OFFSET_V $offset \
-        DIVIDER_OHM [expr {($reference + 6.0) / $current}] \
+        DIVIDER_OHM [expr {($reference - [dict get $figures reference_level]) / $current}] \
         decision_trips [lmap code {0 16 31} {dict get $figures decision_trip_$code}]]
 }
 

@@ -225,16 +225,17 @@ the figures below are from runs outside CI on 2026-12-21 (schematic).
 | slow | 0.127 mV | 1.41 ns | -9.63 % | -0.18 % | +10.28 % |
 | fast | 0.581 mV | 0.54 ns | -9.26 % | +0.01 % | +10.23 % |
 
-The regulator bench finds the VNEG trip by bisection at codes 15, 0, 31
-and 16 for each of 20 fixed-seed mismatch samples at tt (CI). In a run
-outside CI on 2026-12-21 the trip at code 15 ranged from -1.48 to +0.52 %,
-the comparator offset had a sigma of 4.3 mV, code 0 tripped between
--10.12 and -8.34 % and code 31 between +9.35 and +11.68 %, so the span
-rows (at least -8 % and +8 %) hold for every sample, with little margin
-at the low end. The untrimmed trip error at code 16 ranged from -0.89 to
-+1.16 % (sigma 0.54 %), inside the specification's stretch of +-4 %; the
-stretch row itself waits for the trim bench on the model. The whole run
-took 296 CPU seconds.
+The regulator bench (`benches/regulator.sp`, now run by hand) finds the
+VNEG trip by bisection at codes 15, 0, 31 and 16 for each of 20
+fixed-seed mismatch samples at tt. In a run outside CI on 2026-12-21 the
+trip at code 15 ranged from -1.48 to +0.52 %, the comparator offset had a
+sigma of 4.3 mV, code 0 tripped between -10.12 and -8.34 % and code 31
+between +9.35 and +11.68 %. In CI the trim bench makes the same decisions
+at codes 16, 0 and 31 for each sample, and the span rows read it
+(section 3.1); the model bench makes them at every corner (decision at
+code 0 at -9.45, -9.71 and -9.26 % and at code 31 at +10.22, +9.89 and
++10.23 % at tt, slow and fast), so the comparator's decision at the end
+codes has now been run at slow and fast.
 
 A VREF drop from 1.2 V to 0 V keeps SENSE above -0.3 V when it takes
 600 ns or longer (-0.290 V at fast, the worst corner; vref_drop bench, run
@@ -290,9 +291,9 @@ corners (gate_lead, boost_margin, dec_setup_margin, the trim span) are met
 at every crossing; stress_stage misses at slow_hv and fast_mim_low, as it
 does at fast, and the excursion and junction rows miss everywhere, all of
 them open. The trim codes 0 and 31 at slow and fast are the divider
-bench's static trips in CI (section 3.1). The comparator bench sweeps
-VNEG only near the trip of code 15 and found no trip at codes 0 and 31,
-so the comparator's decision at those codes has not been run.
+bench's static trips in CI (section 3.1). The comparator's decision at codes 0 and 31
+is run by the model bench at tt, slow and fast (section 3.4), not at the
+crossings.
 
 ### 3.7 Model, trim and load sweeps
 

@@ -414,50 +414,58 @@ by 1.1 to 1.2 ns at slow; the flow's timing covers that path.
 
 ## 4. Simulation time
 
-The top level holds about 900 MOS (359 of them in the synthesised
-controller), 36 NPNs, the divider and the extracted stage. Every deck runs
-one thread and saves only the vectors that its measurements read. KLU now
-runs this netlist but was no faster (design failures, note 1.1). Nearly
-every time step sits at the cap that the print step sets, so a top-level
-run costs about 11 CPU minutes per simulated microsecond on the CI machine,
-whether the pump fires or idles.
+The top level holds about 1,040 MOS (500 of them in the synthesised
+controller, whose 12 registers run from CLK), 36 NPNs, the divider and the
+extracted stage. Every deck runs one thread and saves only the vectors
+that its measurements read. KLU now runs this netlist but was no faster
+(design failures, note 1.1). Nearly every time step sits at the cap that
+the print step sets, so a top-level run costs the same per simulated
+microsecond whether the pump fires or idles.
 
-The CI run of section 3.1 took 41 minutes of wall time and 231.7 CPU
-minutes, against the 200 that a 2-core machine allows within CI's 120
-minutes, and its light-load regulation runs took 29 to 32 minutes against
-25 with 8 runs sharing the machine. signoff's time-outs are doubled
-(`patience = 2`) so that such runs finish. The decks were then shortened.
-The table below gives the simulated time before and after, the wall time
-of each run in that CI run, and the wall time of the shortened decks in
-`signoff sim` runs on 2026-12-21 (extracted stage, 7 to 8 runs sharing 8
-cores). That machine ran the unchanged 0.6 us regulation deck 10 to 50 %
-slower than CI (12.4, 10.3 and 9.3 minutes).
+The decks were shortened on 2026-12-21. The light-load regulation deck
+starts from the state of a CI run 130 ns before a firing, boosted gates,
+p-wells and divider taps included, so its window starts at the first
+firing and needs two PFM periods after it. A period lasts 0.38 to 0.85 us
+and grows with VDDH, so the stop follows VDDH. At 1 mA the window starts
+at the first firing after the burst that follows enable. The shortened
+decks gave the figures of the earlier CI run within 0.06 % of VNEG in mean
+error, 9 mV of ripple, 0.2 % points of efficiency, 3 mV of stress, deep
+n-well and junction bias and 0.002 % points of backward charge, the same
+idle current and PFM period within 0.02 %, and the same set-up margin.
+The start-up deck stops at 1.8 us at tt and slow and keeps 2.0 us at fast,
+because its fast figure is the last return of the one-period average into
+the band before the stop (design failures, note 5.8). The model's stage
+bench uses one-period windows at 200 ps, and its regulator deck starts
+each code's secant from the previous code's trip.
 
-| Bench | Simulated in CI | Simulated now | Step | CI, tt / slow / fast | `signoff sim`, tt / slow / fast |
+The table below gives the wall time of each run in the CI run of section
+3.1, with the machine's 8 cores shared by up to 8 runs and nothing else
+running.
+
+| Bench | Simulated | Step | tt | slow | fast |
 |---|---|---|---|---|---|
-| startup | 2.0 us | 2.0 us | 100 ps | 21.6 / 23.9 / 21.0 min | not run |
-| regulation, 1 mA | 0.6 us | 0.5 us | 50 ps | 8.3 / 9.0 / 8.4 min | 8.7 / 9.1 / 7.7 min |
-| regulation, 0.1 mA | 2.7 us | 1.5 / 1.1 / 1.9 us | 50 ps | 31.1 / 31.8 / 29.2 min | 22.1 / 17.0 / 27.4 min |
-| noload | 1.2 us | 0.8 us | 50 ps | 13.9 min | 11.8 min |
-| timing | 360 ns | 320 ns | 50 ps | 4.6 / 5.0 / 4.7 min | 5.3 / 4.8 / 4.9 min |
-| stage, each load | 460 ns | 460 ns | 100 ps | 1.3 to 1.5 min | not run |
-| comparator | | | 50 ps | 0.9 / 0.8 / 0.6 min | not run |
-| divider | DC | | | 0.3 / 0.4 / 0.2 min | not run |
+| startup | 1.8 / 1.8 / 2.0 us | 100 ps | 25.4 min | 28.4 min | 26.2 min |
+| regulation, 1 mA | 0.5 us | 50 ps | 10.3 min | 10.8 min | 9.9 min |
+| regulation, 0.1 mA | 1.5 / 1.1 / 1.9 us | 50 ps | 23.6 min | 18.8 min | 27.3 min |
+| noload | 0.8 us | 50 ps | 11.3 min | | |
+| timing | 320 ns | 50 ps | 5.5 min | 5.9 min | 4.8 min |
+| stage, each load | 460 ns | 100 ps | 1.2 to 1.3 min | 1.4 to 1.5 min | 1.4 min |
+| comparator | | 50 ps | 0.8 min | 0.7 min | 0.7 min |
+| divider | DC | | 0.4 min | 0.5 min | 0.3 min |
+| model (three block runs and the model) | 180 / 280 ns | 200 / 100 ps | 1.6 min | 1.7 min | 1.5 min |
+| trim, 20 samples | 180 ns each | 200 ps | 14.5 min in all | | |
+| logic | | | 0.8 min | | |
+| flow (two threads) | | | 2.6 min | | |
 
-The light-load regulation deck now starts from the state of the CI run
-130 ns before a firing, boosted gates, p-wells and divider taps included,
-so its window starts at the first firing and needs two PFM periods after
-it. A period lasts 0.38 to 0.85 us and grows with VDDH, so the stop
-follows VDDH. At 1 mA the window starts at the first firing after the
-burst that follows enable. The shortened decks gave the figures of the CI
-run within 0.06 % of VNEG in mean error, 9 mV of ripple, 0.2 % points of
-efficiency, 3 mV of stress, deep n-well and junction bias and 0.002 %
-points of backward charge, the same idle current and PFM period within
-0.02 %, and the same set-up margin. Scaled by simulated time, the CI run
-comes to about 180 CPU minutes, and its longest run is the start-up deck
-at slow. The start-up deck keeps 2.0 us because its fast figure is the
-last return of the one-period average into the band before the stop
-(section 3.1), and every shorter run reads an earlier start-up there.
+The whole CI run took 44 minutes of wall time and 248.8 CPU minutes,
+against the 200 that a 2-core machine allows within CI's 120 minutes, and
+three runs took longer than 25 minutes (start-up at slow and fast, and
+light-load regulation at fast). Both limits are missed and stand in
+`signoff/pending` (`ci-time`). The cuts of the decks saved about 50 CPU
+minutes against the earlier run, but the model, trim, logic and flow
+benches added about 25, and the controller grew from 398 to 500 MOS, which
+slowed every top-level run by about a quarter. signoff's time-outs are
+doubled (`patience = 2`) so that the longest runs finish.
 
 The step of the decks was checked outside CI on 2026-12-21, with the
 first-cut clocking and the extracted stage. The regulation deck at fast

@@ -1,6 +1,6 @@
-=======================================
+========================================
 drawdownpump: regulated -6 V charge pump
-=======================================
+========================================
 
 1. Description
 ==============
@@ -139,7 +139,7 @@ The load is 0.1 to 1 mA (60 kOhm to 6 kOhm at -6 V). VREF must be valid
 before EN rises (section 9).
 
 5. Electrical characteristics
-============================
+=============================
 
 Every row of the specification is listed below at each corner. Where a
 row is judged at two loads the cell gives 1 mA / 0.1 mA, and a row over

@@ -125,7 +125,7 @@ Fix
     on VDDL.
 
 2.3 SAMPLE rises late at the slow corner
----------------------------------------
+----------------------------------------
 
 Symptom
     SAMPLE rises 9.4 ns after CLK falls at slow (7.97 ns at tt), against
@@ -341,7 +341,7 @@ Fix
     below ground remained on the shifter (3.89 V at fast).
 
 3.9 A weak plate edge stalled a start (attempts 4 to 10)
--------------------------------------------------------
+--------------------------------------------------------
 
 Symptom
     In a start from rest at fast with the edge ordering of note 3.7, PA3

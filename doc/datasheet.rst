@@ -326,9 +326,9 @@ One pump stage is drawn in Magic by ``layout/pump_stage.tcl``: the two
 tubs, each with its main switch and two body switches inside a p+ ring
 and an n+ ring, and C_aux at the outer ends. It measures 277.33 x
 214.25 um (59,418 um2) with its substrate ring, so the three stages take
-0.178 mm2. It passes the kit's DRC and matches its schematic in LVS
-(the stage's own sign-off configuration). The reservoir, hold capacitors, clocking,
-regulator and controller are not drawn.
+0.178 mm2. It passes the kit's DRC and matches its schematic in LVS in
+the stage's own sign-off configuration. The reservoir, hold capacitors,
+clocking, regulator and controller are not drawn.
 
 .. image:: pump_stage_layout.png
 
@@ -343,9 +343,10 @@ steps:
    the mean VNEG over at least 2 us after READY rises. Express it as the
    error e16 = 100 (VNEG / -6.0 - 1) in percent.
 2. Compute the code as 16 - round((e16 + 0.54) / 0.72), limited to 0 to
-   31. The target of -0.54 % at 1 mA puts both ends of the load range
-   near the middle of the band, and 0.72 % is the change of VNEG for one
-   code.
+   31. The target of -0.54 % at 1 mA is half the model's spread between
+   1 mA and 0.1 mA at tt, so that both ends of the load range land near
+   the middle of the band, and 0.72 % is the change of VNEG for one code
+   (model bench, tt).
 3. Apply the code and measure again. If the error is more than half a
    code (0.36 %) from -0.54 %, measure the neighbouring code towards the
    target once and keep whichever of the two lands nearer. Store the code.

@@ -144,7 +144,7 @@ before EN rises (section 9).
 Every row of the specification is listed below at each corner. Where a
 row is judged at two loads the cell gives 1 mA / 0.1 mA, and a row over
 mismatch gives the range of its 20 samples. "CI" is the run of ``signoff
-run`` on a clean clone of commit 5f484db on 2026-12-21. The top-level decks and the stage bench simulate the
+run`` on a clean clone of commit bb67958 on 2026-12-21. The top-level decks and the stage bench simulate the
 drawn pump stage from its extraction and every other block from its
 schematic; the regulator benches are schematic; the model figures are the
 real-number model with parameters from block benches of the same run.
@@ -239,19 +239,19 @@ real-number model with parameters from block benches of the same run.
      - CI, noload, extracted stage
    * - model_agreement
      - at most 2 %
-     - 0.2548 %
-     - 0.4786 %
-     - 0.05725 %
+     - 0.2399 %
+     - 0.4948 %
+     - 0.05336 %
      - CI, model bench, model and extracted stage
    * - trim
      - within +-1 %, every sample
-     - -0.8252 to 0.7101 %
+     - -0.8265 to 0.7319 %
      - 
      - 
      - CI, trim bench, model
    * - untrimmed
      - within +-4 % (stretch)
-     - -0.5992 to 2.361 %
+     - -0.6004 to 2.353 %
      - 
      - 
      - CI, trim bench, model
@@ -300,7 +300,7 @@ over mismatch (at least -8.34 % and +9.35 %), the VREF detector's trip
 
 The curves below are made by ``make plots`` (``doc/plots/data.tcl`` and
 ``doc/plots/curves.gp``) from the model's sweep at tt (``make sweeps``)
-and from the transistor waveforms of the CI run at tt.
+and from the transistor waveforms at tt of the CI run of section 5.
 
 VNEG error and efficiency against load, model and transistors:
 

@@ -68,7 +68,7 @@ The top-level ports are listed below.
 
 All figures below come from one CI run on a clean clone (`.ci/run`, which
 runs `signoff run` on signoff/pump_stage.toml and signoff/drawdownpump.toml)
-on 2026-12-21, commit 5f484db, whose verdicts were SIGNOFF PASS for
+on 2026-12-21, commit bb67958, whose verdicts were SIGNOFF PASS for
 pump_stage and SIGNOFF OPEN for drawdownpump. The top-level decks
 (startup, regulation, noload, timing) and the stage bench simulate the
 extracted pump stage with every other block from its schematic; signoff's
@@ -98,9 +98,9 @@ the worst figure of each row at each corner.
 | efficiency | at least 30 % | 35.75 % | 34.58 % | 34.59 % | CI, regulation | extracted stage | met |
 | efficiency_typical | at least 45 % (stretch) | 35.75 % |  |  | CI, regulation | extracted stage | missed (stretch) |
 | idle_current | at most 150 uA | 47.7 uA |  |  | CI, noload | extracted stage | met |
-| model_agreement | at most 2 % | 0.25 % | 0.48 % | 0.06 % | CI, model | model against extracted stage | met |
-| trim | within +-1 % every sample | -0.83 to 0.71 % (20 samples) |  |  | CI, trim | model, regulator schematic | met |
-| untrimmed | within +-4 % (stretch) | -0.60 to 2.36 % (20 samples) |  |  | CI, trim | model, regulator schematic | met (stretch) |
+| model_agreement | at most 2 % | 0.24 % | 0.49 % | 0.05 % | CI, model | model against extracted stage | met |
+| trim | within +-1 % every sample | -0.83 to 0.73 % (20 samples) |  |  | CI, trim | model, regulator schematic | met |
+| untrimmed | within +-4 % (stretch) | -0.60 to 2.35 % (20 samples) |  |  | CI, trim | model, regulator schematic | met (stretch) |
 | logic_bench | 0 | 0  |  |  | CI, logic | RTL and synthesised netlist | met |
 | logic_reset | 0 | 0  |  |  | CI, logic | synthesised netlist | met |
 | flow_violations | 0 | 0  |  |  | CI, flow | routed pump_ctrl | met |
@@ -119,7 +119,7 @@ the worst figure of each row at each corner.
 | divider_span_high | at least 8 % | 10.25 % | 10.28 % | 10.23 % | CI, divider | schematic | met |
 | regulator_span_low | at most -8 % every sample | -10.14 to -8.34 % (20 samples) |  |  | CI, trim | schematic | met |
 | regulator_span_high | at least 8 % every sample | 9.35 to 11.69 % (20 samples) |  |  | CI, trim | schematic | met |
-| model_regulation | within +-3 % | 0.52 % | -1.44 % | 1.19 % | CI, model | model | met |
+| model_regulation | within +-3 % | 0.51 % | -1.44 % | 1.18 % | CI, model | model | met |
 | vref_detect_threshold | 0.3 to 0.9 V | 0.608 V | 0.573 V | 0.617 V | CI, vref_detect | schematic | met |
 | pumped (pump_stage.toml) | at least 75 % | 83.17 % | 81.96 % | 84.07 % | CI, pump_stage | extracted stage | met |
 
@@ -321,14 +321,13 @@ and 31. The bench then runs the transistor pump (clocking and pump core,
 every period running, 1 mA drawn from VNEG) from the levels that the model
 predicts, and extrapolates its settled VNEG from three window means. No
 parameter comes from that run. The table below gives the fitted
-parameters and the agreement (run of `signoff sim signoff/drawdownpump.toml
-model --corner tt,slow,fast` on 2026-12-21, extracted stage).
+parameters and the agreement (CI run of section 3.1, extracted stage).
 
 | Corner | Step (stage 3) | Output resistance | VDDH per cycle | Offset at tap | Model VNEG, 1 mA open loop | Transistors | Agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 3.030 V | 380.7 Ohm | 157.3 pC + 0.910 of pumped | +0.15 mV | -7.924 V | -7.944 V | 0.24 % |
-| slow | 2.744 V | 432.2 Ohm | 131.5 pC + 0.900 | +3.96 mV | -6.904 V | -6.939 V | 0.50 % |
-| fast | 3.313 V | 341.8 Ohm | 190.6 pC + 0.911 | -0.05 mV | -8.894 V | -8.903 V | 0.11 % |
+| tt | 3.030 V | 380.6 Ohm | 157.7 pC + 0.907 of pumped | +0.15 mV | -7.924 V | -7.943 V | 0.24 % |
+| slow | 2.743 V | 432.0 Ohm | 131.4 pC + 0.900 | +3.96 mV | -6.904 V | -6.938 V | 0.49 % |
+| fast | 3.315 V | 342.2 Ohm | 190.4 pC + 0.912 | -0.05 mV | -8.897 V | -8.902 V | 0.05 % |
 
 The model's regulated figures at code 15 sit beside the transistors' in
 the next table (model: model bench; transistors: regulation deck in CI,
@@ -339,19 +338,19 @@ the planted divider fault moves.
 
 | Corner | Model error, 1 mA / 0.1 mA | Transistors | Model ripple, 1 mA | Transistors | Model efficiency, 1 mA | Transistors |
 |---|---|---|---|---|---|---|
-| tt | -0.48 % / +0.51 % | -1.16 % / +0.22 % | 171 mV | 165 mV | 35.4 % | 35.8 % |
-| slow | -1.45 % / -0.46 % | -1.57 % / -0.30 % | 111 mV | 153 mV | 34.3 % | 34.7 % |
-| fast | +0.26 % / +1.19 % | -0.83 % / +0.71 % | 240 mV | 210 mV | 34.9 % | 34.7 % |
+| tt | -0.48 % / +0.51 % | -1.22 % / +0.21 % | 171 mV | 165 mV | 35.4 % | 35.8 % |
+| slow | -1.44 % / -0.46 % | -1.59 % / -0.31 % | 111 mV | 152 mV | 34.3 % | 34.6 % |
+| fast | +0.25 % / +1.18 % | -0.83 % / +0.76 % | 241 mV | 210 mV | 34.9 % | 34.6 % |
 
 The trim bench (`benches/trim.tcl`, 20 fixed-seed mismatch samples at tt
 in CI) runs the same block benches for each sample, with that sample's
 mismatch, and applies the production procedure of the datasheet (section
 8) to the model: VNEG at code 16 and 1 mA, a code from the error and a
 step of 0.72 %, a check of the code and of one neighbour. Over the 20
-samples of the run of 2026-12-21 the shipped code read -0.59 to +2.35 %
-over both loads (row untrimmed, stretch, met), the procedure chose codes
-13 to 16, and the trimmed error was -0.82 to +0.72 % over both loads (row
-trim, met). The same runs give the span rows: the decision at code 0 lay
+samples of the CI run the shipped code read -0.60 to +2.35 % over both
+loads (row untrimmed, stretch, met), the procedure chose codes 13 to 16,
+and the trimmed error was -0.83 to +0.73 % over both loads (row trim,
+met). The same runs give the span rows: the decision at code 0 lay
 between -10.14 and -8.34 % and at code 31 between +9.34 and +11.69 %.
 
 `make sweeps` runs the model over load at every corner, outside CI
@@ -444,23 +443,24 @@ running.
 
 | Bench | Simulated | Step | tt | slow | fast |
 |---|---|---|---|---|---|
-| startup | 1.8 / 1.8 / 2.0 us | 100 ps | 25.4 min | 28.4 min | 26.2 min |
-| regulation, 1 mA | 0.5 us | 50 ps | 10.3 min | 10.8 min | 9.9 min |
-| regulation, 0.1 mA | 1.5 / 1.1 / 1.9 us | 50 ps | 23.6 min | 18.8 min | 27.3 min |
-| noload | 0.8 us | 50 ps | 11.3 min | | |
-| timing | 320 ns | 50 ps | 5.5 min | 5.9 min | 4.8 min |
+| startup | 1.8 / 1.8 / 2.0 us | 100 ps | 23.2 min | 25.7 min | 23.6 min |
+| regulation, 1 mA | 0.5 us | 50 ps | 8.0 min | 8.8 min | 7.9 min |
+| regulation, 0.1 mA | 1.5 / 1.1 / 1.9 us | 50 ps | 20.8 min | 16.1 min | 26.2 min |
+| noload | 0.8 us | 50 ps | 10.2 min | | |
+| timing | 320 ns | 50 ps | 5.0 min | 5.2 min | 4.1 min |
 | stage, each load | 460 ns | 100 ps | 1.2 to 1.3 min | 1.4 to 1.5 min | 1.4 min |
 | comparator | | 50 ps | 0.8 min | 0.7 min | 0.7 min |
 | divider | DC | | 0.4 min | 0.5 min | 0.3 min |
-| model (three block runs and the model) | 180 / 280 ns | 200 / 100 ps | 1.6 min | 1.7 min | 1.5 min |
-| trim, 20 samples | 180 ns each | 200 ps | 14.5 min in all | | |
+| model (three block runs and the model) | 180 / 280 ns | 200 / 100 ps | 1.4 min | 1.5 min | 1.5 min |
+| trim, 20 samples | 180 ns each | 200 ps | 12.4 min in all | | |
 | logic | | | 0.8 min | | |
 | flow (two threads) | | | 2.6 min | | |
 
-The whole CI run took 44 minutes of wall time and 248.8 CPU minutes,
+The whole CI run took 40 minutes of wall time and 233.2 CPU minutes,
 against the 200 that a 2-core machine allows within CI's 120 minutes, and
-three runs took longer than 25 minutes (start-up at slow and fast, and
-light-load regulation at fast). Both limits are missed and stand in
+two runs took longer than 25 minutes (start-up at slow, 25.7 minutes, and
+light-load regulation at fast, 26.2 minutes). The CI run before it, on
+commit 5f484db with the same decks, took 248.8 CPU minutes. Both limits are missed and stand in
 `signoff/pending` (`ci-time`). The cuts of the decks saved about 50 CPU
 minutes against the earlier run, but the model, trim, logic and flow
 benches added about 25, and the controller grew from 398 to 500 MOS, which

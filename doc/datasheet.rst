@@ -426,6 +426,6 @@ figure.
   each n+ junction of the drawn stage is counted twice in simulation.
 - **Model fidelity.** The model's unregulated VNEG agrees with the
   transistors within 0.5 %, but its regulated mean differs from the
-  transistor runs by up to 0.7 % of VNEG at 1 mA, and the trim figures
-  come from the model.
+  transistor runs by up to 1.1 % of VNEG at 1 mA (fast), and the trim
+  figures come from the model.
 

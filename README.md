@@ -331,8 +331,8 @@ parameters and the agreement (CI run of section 3.1, extracted stage).
 
 The model's regulated figures at code 15 sit beside the transistors' in
 the next table (model: model bench; transistors: regulation deck in CI,
-section 3.1). The model's mean error agrees within 0.7 % of VNEG and its
-ripple within 30 mV. The row model_regulation holds the model's mean
+section 3.1). The model's mean error agrees within 1.1 % of VNEG and its
+ripple within 41 mV. The row model_regulation holds the model's mean
 within the specification's 3 % at every corner, and it is the row that
 the planted divider fault moves.
 

@@ -5,10 +5,6 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] model model.tcl]
 
-proc figure {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
-
 if {[catch {
     # ------------------------------------------------------------------------
     # Parameters from the block benches
@@ -17,18 +13,18 @@ if {[catch {
     set parameters [model::stage_parameters]
     set parameters [dict merge $parameters [model::regulator_parameters]]
     foreach stage {1 2 3} {
-        figure step${stage}_v [dict get $parameters STEP${stage}_V]
-        figure output${stage}_ohm [dict get $parameters OUTPUT${stage}_OHM]
+        model::figure step${stage}_v [dict get $parameters STEP${stage}_V]
+        model::figure output${stage}_ohm [dict get $parameters OUTPUT${stage}_OHM]
     }
-    figure vddh_cycle_pc [expr {1e12 * [dict get $parameters VDDH_CYCLE_C]}]
-    figure vddh_per_pumped [dict get $parameters VDDH_PER_PUMPED]
-    figure vddl_cycle_pc [expr {1e12 * [dict get $parameters VDDL_CYCLE_C]}]
-    figure vddl_period_pc [expr {1e12 * [dict get $parameters VDDL_PERIOD_C]}]
-    figure offset_mv [expr {1e3 * [dict get $parameters OFFSET_V]}]
-    figure divider_kohm [expr {1e-3 * [dict get $parameters DIVIDER_OHM]}]
+    model::figure vddh_cycle_pc [expr {1e12 * [dict get $parameters VDDH_CYCLE_C]}]
+    model::figure vddh_per_pumped [dict get $parameters VDDH_PER_PUMPED]
+    model::figure vddl_cycle_pc [expr {1e12 * [dict get $parameters VDDL_CYCLE_C]}]
+    model::figure vddl_period_pc [expr {1e12 * [dict get $parameters VDDL_PERIOD_C]}]
+    model::figure offset_mv [expr {1e3 * [dict get $parameters OFFSET_V]}]
+    model::figure divider_kohm [expr {1e-3 * [dict get $parameters DIVIDER_OHM]}]
     lassign [dict get $parameters decision_trips] lowest_code - highest_code
-    figure decision_code0_pct [expr {100.0 * ($lowest_code / -6.0 - 1.0)}]
-    figure decision_code31_pct [expr {100.0 * ($highest_code / -6.0 - 1.0)}]
+    model::figure decision_code0_pct [model::error_pct $lowest_code]
+    model::figure decision_code31_pct [model::error_pct $highest_code]
 
     # ------------------------------------------------------------------------
     # Model, open loop at 1 mA
@@ -61,10 +57,10 @@ if {[catch {
         }
         set transistor_vneg [expr {$third + $change2 * $ratio / (1.0 - $ratio)}]
     }
-    figure vneg_open_model_v $model_vneg
-    figure vneg_open_transistor_v $transistor_vneg
-    figure extrapolated_mv [expr {1e3 * ($transistor_vneg - $third)}]
-    figure agreement_pct [expr {100.0 * abs($model_vneg - $transistor_vneg) / abs($transistor_vneg)}]
+    model::figure vneg_open_model_v $model_vneg
+    model::figure vneg_open_transistor_v $transistor_vneg
+    model::figure extrapolated_mv [expr {1e3 * ($transistor_vneg - $third)}]
+    model::figure agreement_pct [expr {100.0 * abs($model_vneg - $transistor_vneg) / abs($transistor_vneg)}]
 
     # ------------------------------------------------------------------------
     # Model, regulated at the benches' code
@@ -76,7 +72,7 @@ if {[catch {
             {vneg_error_pct ripple_mv efficiency_pct}]
         foreach {key unit} {vneg_error pct ripple mv efficiency pct pfm_period us} {
             if {[dict exists $regulated ${key}_$unit]} {
-                figure ${key}_${name}_$unit [dict get $regulated ${key}_$unit]
+                model::figure ${key}_${name}_$unit [dict get $regulated ${key}_$unit]
             }
         }
         set error [dict get $regulated vneg_error_pct]
@@ -84,7 +80,7 @@ if {[catch {
             set worst $error
         }
     }
-    figure regulation_error_pct $worst
+    model::figure regulation_error_pct $worst
 } message]} {
     puts stderr "model bench: $message"
     exit 1

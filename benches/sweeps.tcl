@@ -9,10 +9,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 set loads {60000 30000 20000 12000 8571 6000}
 set code  15
 
-proc figure {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
-
 if {[catch {
     set parameters [dict merge [model::stage_parameters] [model::regulator_parameters]]
     set binary [model::compile $parameters]
@@ -31,7 +27,7 @@ if {[catch {
         set label [string map {. p} [format %.1f $milliamps]]ma
         puts $table [join [list [format %.3f $milliamps] {*}[lmap key {vneg_error_pct ripple_mv efficiency_pct pfm_period_us} {dict get $figures $key}]] ,]
         foreach {key unit} {vneg_error pct ripple mv efficiency pct pfm_period us} {
-            figure ${key}_${label}_$unit [dict get $figures ${key}_$unit]
+            model::figure ${key}_${label}_$unit [dict get $figures ${key}_$unit]
         }
     }
     close $table
@@ -44,8 +40,8 @@ if {[catch {
         +trace=[file join $folder steps.csv]] {heavy_high_v heavy_low_v light_high_v light_low_v}]
     set high [expr {max([dict get $steps heavy_high_v], [dict get $steps light_high_v])}]
     set low [expr {min([dict get $steps heavy_low_v], [dict get $steps light_low_v])}]
-    figure step_high_pct [expr {100.0 * ($high / -6.0 - 1.0)}]
-    figure step_low_pct [expr {100.0 * ($low / -6.0 - 1.0)}]
+    model::figure step_high_pct [model::error_pct $high]
+    model::figure step_low_pct [model::error_pct $low]
 } message]} {
     puts stderr "sweeps bench: $message"
     exit 1

@@ -19,10 +19,6 @@ set light_load_ohm 60000
 set target_pct    -0.54
 set step_pct      0.72
 
-proc figure {name value {format %.6g}} {
-    puts "$name = [format $format $value]"
-}
-
 proc measure {binary code load} {
     set figures [model::run $binary [list +regulate +trim=$code +load_ohm=$load] {vneg_error_pct}]
     return [dict get $figures vneg_error_pct]
@@ -69,18 +65,18 @@ if {[catch {
     # Figures over both loads
     # ------------------------------------------------------------------------
 
-    figure shipped_error_pct $shipped_error
-    figure code $code %d
-    figure trim_load_error_pct $error
-    figure untrimmed_error_pct [worst $binary $shipped_code]
-    figure trimmed_error_pct [worst $binary $code]
+    model::figure shipped_error_pct $shipped_error
+    model::figure code $code %d
+    model::figure trim_load_error_pct $error
+    model::figure untrimmed_error_pct [worst $binary $shipped_code]
+    model::figure trimmed_error_pct [worst $binary $code]
 
     # Span of the trim range from the decisions at the end codes
     lassign [dict get $parameters decision_trips] lowest_code - highest_code
-    set ends [lsort -real [list [expr {100.0 * ($lowest_code / -6.0 - 1.0)}] \
-                                [expr {100.0 * ($highest_code / -6.0 - 1.0)}]]]
-    figure span_low_pct [lindex $ends 0]
-    figure span_high_pct [lindex $ends 1]
+    set ends [lsort -real [list [model::error_pct $lowest_code] \
+                                [model::error_pct $highest_code]]]
+    model::figure span_low_pct [lindex $ends 0]
+    model::figure span_high_pct [lindex $ends 1]
 } message]} {
     puts stderr "trim bench: $message"
     exit 1

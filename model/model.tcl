@@ -9,6 +9,20 @@ namespace eval model {
 }
 
 # ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# One figure on stdout, as signoff reads it
+proc model::figure {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+# VNEG as its error from -6.0 V, in percent
+proc model::error_pct {vneg} {
+    return [expr {100.0 * ($vneg / -6.0 - 1.0)}]
+}
+
+# ----------------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------------
 

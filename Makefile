@@ -10,6 +10,12 @@ HAND     := pump_core clocking regulator drawdownpump
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG   := signoff/drawdownpump.toml
 
+# Runs at once in signoff run. Top-level runs share the processor's caches
+# and memory, and a run took 1.65 times the CPU time of four at once when
+# nine ran together, so at most four run together.
+CORES        := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) < 4 ? $(CORES) : 4 )))
+
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
@@ -104,7 +110,7 @@ measure-test:
 	     END { exit (NR == 0 || bad == "" || bad > 0) }' $(BUILD)/measure-test.log
 
 signoff: netlists rtl benches layout
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # Corner crossings, run by hand and recorded in the README. Open rows miss
 # there too, so every run goes ahead and prints its rows.
@@ -139,7 +145,7 @@ plots: doc/plots/data.tcl doc/plots/curves.gp
 	gnuplot -e "data='$(BUILD)/plots'; out='doc'" doc/plots/curves.gp
 
 signoff-stage: netlists layout
-	signoff run signoff/pump_stage.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/pump_stage.toml
 
 test: netlists rtl benches measure-test signoff-stage signoff
 

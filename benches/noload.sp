@@ -12,23 +12,22 @@
 
 .control
 set num_threads=1
-* The print step also caps the time step; 50 ps as in the regulation deck,
-* whose comparator decisions came out late at 200 ps.
-tran 50p 0.8u
+* The print step also caps the time step. At 100 ps and with a quiet window
+* of 6 clock periods this deck read 47.80 uA and a PFM period of 12.30 us
+* at tt, against 47.7 uA and 12.3 us at 50 ps with 12 periods.
+tran 100p 0.6u
 
 * Firing from enable to 0.4 us, quiet time after it
-* The firing ends by 0.13 us and VNEG then droops in a straight line. Quiet
-* windows of 0.1 to 0.7 us gave the same idle current and PFM period within
-* 0.02 % at tt, so the quiet window is 12 clock periods.
+* The firing ends by 0.13 us and VNEG then droops in a straight line.
 let supply = -i(vvddh) - i(vvddl)
 meas tran charge_firing integ supply from=10n to=0.4u
-meas tran current_quiet avg supply from=0.5u to=0.8u
+meas tran current_quiet avg supply from=0.45u to=0.6u
 meas tran vneg_before avg v(vneg) from=5n to=15n
-meas tran vneg_after avg v(vneg) from=0.4u to=0.5u
-meas tran vneg_end avg v(vneg) from=0.7u to=0.8u
+meas tran vneg_after avg v(vneg) from=0.4u to=0.45u
+meas tran vneg_end avg v(vneg) from=0.55u to=0.6u
 
 * PFM period from the droop of the same run
-let droop_rate = (vneg_end - vneg_after) / 0.3u
+let droop_rate = (vneg_end - vneg_after) / 0.15u
 let step = vneg_before - vneg_after
 let period = step / droop_rate
 let extra = charge_firing - current_quiet * 0.39u

@@ -22,8 +22,13 @@
 * lasts 0.38 to 0.40 us at slow, 0.58 to 0.60 us at tt and 0.83 to 0.85 us
 * at fast. It grows with VDDH like the charge of a firing, so the stop
 * follows VDDH. At 1 mA a period is a few clock cycles.
-* Print step, which also caps the time step (run_step)
-.param tran_step = 50p
+* Print step, which also caps the time step (run_step). The light load
+* runs at 100 ps at tt and slow, where it gave the 50 ps figures within
+* 0.01 % of VNEG and 10 mV of junction bias in about half the CPU time. At
+* fast, 100 ps moved the first firing from 0.12 to 0.68 us and the mean
+* error from 0.76 to 1.94 %, so fast keeps 50 ps. The heavy load keeps
+* 50 ps for its ripple, which read 150 mV against 165 mV at 100 ps (tt).
+.param tran_step = {rload > 30k ? (vdd > 3.45 ? 50p : 100p) : 50p}
 .csparam run_step = {tran_step}
 .csparam run_stop = {rload > 30k ? weight_slow * 1.1u + weight_typical * 1.5u + weight_fast * 1.9u : 0.5u}
 
@@ -95,10 +100,9 @@ Rload   load  0  {rload}
 
 .control
 set num_threads=1
-* The print step also caps the time step. At 200 ps the StrongARM's decision
-* came out late by about 20 mV at SENSE and the ripple read 292 mV where
-* 50 ps gave 167 mV (tt, code 16), so this deck keeps 50 ps. The figures
-* come from benches/post.tcl over whole PFM periods.
+* At 200 ps the StrongARM's decision came out late by about 20 mV at SENSE
+* and the ripple read 292 mV where 50 ps gave 167 mV (tt, code 16). The
+* figures come from benches/post.tcl over whole PFM periods.
 tran $&run_step $&run_stop
 write wave.raw
 .endc

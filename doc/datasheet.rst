@@ -402,15 +402,17 @@ figure.
 - **Device stress.** The pump's own devices see more than the 4.0 V
   allowed between any two MOS terminals: 5.70 V at start-up and 4.50 V
   in steady state at fast (CI). A rising plate lifts its node past VIN
-  before the aux boost arrives. Ten recorded attempts at ordering each
-  stage's edges have not landed. The best (attempt 9) met both stress
-  rows but broke the stage bench's boost margin (design failures, notes
-  3.7 and 3.9), and no soft start is designed.
+  before the aux boost arrives. Thirteen recorded attempts at ordering
+  each stage's edges have not landed. Attempt 9 met both stress rows but
+  misses the stage bench's node excursions, and attempt 13, which misses
+  only one excursion row on the stage bench, read 4.02 V from rest
+  (design failures, notes 3.7, 3.9 and 3.10). No soft start is
+  designed.
 - **Junction forward bias.** The project's limit of 0.5 V on any NMOS n+
   junction is missed by about 0.3 V, at the comparator's reset nodes, at
   body switches during fast edges and at the aux drivers' outputs.
-- **Node excursions in a stage.** A receiving node rises up to 1.95 V
-  above VIN and a delivering node falls up to 1.15 V below VOUT (stage
+- **Node excursions in a stage.** A receiving node rises up to 2.17 V
+  above VIN and a delivering node falls up to 1.26 V below VOUT (stage
   bench, fast), against 0.5 V aimed at.
 - **Efficiency.** 35 % at 1 mA, against the stretch goal of 45 %.
 - **Start-up figure at fast.** The regulated mean wanders by about 1.5 %

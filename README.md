@@ -166,51 +166,50 @@ the model are in section 3.7 and in the datasheet, section 8.
 ### 3.3 Stage benches
 
 The stage bench drives the three pump stages (extracted) from the real
-clocking (schematic) with CKG running four periods and skipping three,
-through 50 Ohm, at 1 mA and 0.1 mA. Every figure is the worst over every
-edge of every branch of the three stages in the window from 105 to
-455 ns, and the bench prints none unless all 70 measures exist. Its rows
-are gate_lead, boost_margin, stress_stage, receive_overshoot and
-deliver_undershoot (section 3.1).
+clocking (schematic) at 1 mA and 0.1 mA. Its clock gate is a trip at
+-6.0 V on VNEG inside the bench: CKG follows CLK, through 50 Ohm, in each
+period after a CLK fall that found VNEG above -6.0 V, so the load sets the
+run and skip pattern and VNEG stays at the regulated level (-5.97 to
+-6.09 V over the window). The window holds periods 4 to 17 at 1 mA and 4
+to 77 at 0.1 mA, where a firing is one cycle every 15 to 37 periods.
+Every figure is the worst over every edge of every branch of the three
+stages in the window, and the bench prints none unless every measure
+exists and the window holds two running periods, two first cycles after a
+skip and a skipped period. Its rows are gate_lead, boost_margin,
+stress_stage, receive_overshoot and deliver_undershoot (section 3.1). The
+fixed pattern used before (four periods running, three skipped)
+over-pumped VNEG to -6.8 V at slow and -7.6 V at fast at 0.1 mA (design
+review C4, design failures note 5.10).
 
-The three recorded attempts at ordering each stage's edges in the VDDH
-domain (design review R13, design failures note 3.7) gave the figures
-below on the stage bench, schematic stage, on 2026-12-21. Each cell is the
-worst of 1 mA and 0.1 mA. "Before" is the first-cut clocking, which is
-the landed design.
+Thirteen recorded attempts at ordering each stage's edges in the VDDH
+domain (design review R13, design failures notes 3.7, 3.9 and 3.10) are
+described in "drawdownpump pump stage sequencing", with every run. None is
+in the design. The table gives the best of them on the stage bench with
+its trip, beside the landed clocking, as the worst of 1 mA and 0.1 mA
+(extracted stage, schematic clocking, runs of 2026-12-21).
 
-| Run | Corner | Node above VIN | Node below VOUT | Boost margin | Stress | Junction |
-|---|---|---|---|---|---|---|
-| before | tt | 1.66 V | 1.01 V | 0.79 V | 4.06 V | 0.85 V |
-| before | slow | 1.37 V | 0.87 V | 0.61 V | 3.63 V | 0.87 V |
-| before | fast | 1.96 V | 1.16 V | 0.97 V | 4.44 V | 0.79 V |
-| attempt 1 | fast | 0.79 V | 0.61 V | -0.016 V | 3.94 V | 0.49 V |
-| attempt 2 | tt | 0.75 V | 0.65 V | 0.028 V | 3.61 V | 0.58 V |
-| attempt 2 | slow | 0.71 V | 0.66 V | 0.013 V | 3.32 V | 0.58 V |
-| attempt 2 | fast | 0.80 V | 0.61 V | 0.045 V | 3.89 V | 0.49 V |
-| attempt 3 | all | 0.51 to 0.69 V | 0.27 to 0.53 V | -0.06 V | 3.90 V | 0.56 V |
-| attempt 9 | tt | 0.73 V | 0.62 V | -0.113 V | 3.64 V | 0.64 V |
-| attempt 9 | slow | 0.75 V | 0.62 V | -0.131 V | 3.33 V | 0.68 V |
-| attempt 9 | fast | 0.75 V | 0.58 V | -0.106 V | 3.90 V | 0.56 V |
-| attempt 10 | slow, 0.1 mA | 0.58 V | 0.46 V | -0.130 V | 3.33 V | 0.68 V |
-| attempt 2, again | slow, 0.1 mA | 0.58 V | 0.44 V | -0.133 V | 3.32 V | not read |
+| Clocking | Corner | Stress | Node above VIN | Node below VOUT | Boost margin |
+|---|---|---|---|---|---|
+| landed | tt | 4.01 V | 1.75 V | 1.07 V | +1.138 V |
+| landed | slow | 3.60 V | 1.32 V | 0.84 V | +0.835 V |
+| landed | fast | 4.48 V | 2.17 V | 1.26 V | +1.439 V |
+| attempt 9 | tt | 3.63 V | 0.77 V | 0.65 V | +0.291 V |
+| attempt 9 | slow | 3.35 V | 0.72 V | 0.60 V | +0.141 V |
+| attempt 9 | fast | 3.90 V | 0.86 V | 0.66 V | +0.460 V |
+| attempt 13 | tt | 3.67 V | 0.516 V | 0.483 V | +0.205 V |
+| attempt 13 | slow | 3.38 V | 0.5005 V | 0.455 V | +0.106 V |
+| attempt 13 | fast | 3.97 V | 0.558 V | 0.464 V | +0.278 V |
 
-Attempt 2 also met the stress rows in the regulation deck with the
-extracted stage (3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA), but a
-start at fast stalled stage 3 (4.64 V, VNEG 3.21 % off, design review C1),
-so it did not land. Attempts 4 to 10 (design failures, note 3.9;
-"drawdownpump pump stage sequencing", section 5) latched the plate
-interlock and timed out both weak phases. Attempt 9 met the start-up deck
-at every corner and at tt with VDDH 3.6 V (at most 3.94 V, within 0.62 %
-of the target, no soft start) and read 3.90 V at fast in the regulation
-deck at 1 mA, but it missed the stage bench's excursion rows and its
-boost margin (-0.131 V at slow and 0.1 mA), a row that the landed design
-meets, so it did not land either (commit f4371fc). On today's stage bench
-and pump core the drivers of attempt 2 read -0.133 V of boost margin at
-slow and 0.1 mA, so the earlier attempt-2 rows above are out of date. The capability bench (`stage_capability`, every
+Attempt 9 met the start-up deck at every corner and at tt with VDDH 3.6 V
+(at most 3.94 V, no soft start) and read 3.90 V at fast in the regulation
+deck at 1 mA, but it misses both excursion rows. Attempt 13 misses only
+receive_overshoot on the stage bench, by up to 0.058 V, but from rest at
+fast it read 4.02 V of stress and 3.50 % of backward charge in the first
+20 cycles, and VNEG hung at -5.81 V from 0.9 to 1.8 us (start-up deck,
+extracted stage). The capability bench (`stage_capability`, every
 period, 2 us, slow, 1 mA, run by hand) reached an unregulated VNEG of
--6.746 V with attempt 2 and -6.667 V with the first-cut netlist, against
-the -6.4 V that section 4.1 of the architecture asks for.
+-6.667 V with the landed clocking, against the -6.4 V that section 4.1 of
+the architecture asks for.
 
 ### 3.4 Regulator benches and mismatch
 

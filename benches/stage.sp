@@ -5,14 +5,38 @@
 
 .include pump_harness.spice
 
-* Gated clock: four periods run, three are skipped, so that every window
-* holds first cycles after a skip. Edges follow CLK, as the clock gate's do.
-Vckg    ckg_source   0  pwl(0 0 200p {vddl} 12.5n {vddl} 12.7n 0
-+                          25n 0 25.2n {vddl} 37.5n {vddl} 37.7n 0
-+                          50n 0 50.2n {vddl} 62.5n {vddl} 62.7n 0
-+                          75n 0 75.2n {vddl} 87.5n {vddl} 87.7n 0
-+                          175n 0) r=0 td=5n
+* ----------------------------------------------------------------------------
+* Clock gate of the bench
+* ----------------------------------------------------------------------------
+
+* CKG follows CLK in each period after a CLK fall that found VNEG above
+* -6.0 V, as the controller's trip does, so the run and skip pattern is set
+* by the load and VNEG stays at the regulated level. A fixed pattern
+* over-pumped VNEG to -6.3 to -7.6 V at 0.1 mA. The first period always runs.
+Atrip   [vneg]  [vneg_high]  trip_sense
+Aclock  [clk]   [clock_high]  clock_sense
+Afall   clock_high  clock_low  clock_invert
+Alatch  vneg_high  clock_low  NULL  NULL  run_next  NULL  run_latch
+Agate   [clock_high run_next]  gated_clock  gate_and
+Adrive  [gated_clock]  [ckg_source]  gate_drive
 Rckg    ckg_source   ckg  50
+
+.model trip_sense   adc_bridge(in_low=-6.0 in_high=-6.0 rise_delay=10p fall_delay=10p)
+.model clock_sense  adc_bridge(in_low={vddl / 2} in_high={vddl / 2} rise_delay=10p fall_delay=10p)
+.model clock_invert d_inverter(rise_delay=10p fall_delay=10p)
+.model run_latch    d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=1 rise_delay=10p fall_delay=10p)
+.model gate_and     d_and(rise_delay=10p fall_delay=10p)
+.model gate_drive   dac_bridge(out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise=200p t_fall=200p)
+
+* At 0.1 mA a firing is one cycle every 14 to 28 periods, so the window runs
+* to period 78 to hold at least two firings at every corner. At 1 mA the
+* pump runs one to three periods between skips.
+.param window_periods = {rload > 30k ? 78 : 18}
+.csparam window_stop_period = {window_periods}
+.csparam window_start = 105n
+.csparam window_stop = {5n + 25n * window_periods}
+.csparam run_stop = {10n + 25n * window_periods}
+.csparam gate_level = {vddl / 2}
 
 * Regulation levels, t1 state of every stage
 .ic v(vneg)=-6 v(xcore.x1)=-2 v(xcore.x2)=-4
@@ -23,10 +47,9 @@ Rckg    ckg_source   ckg  50
 .control
 set num_threads=1
 * The print step also caps the time step; 20 ps and 100 ps gave the same
-* figures within 2 % at tt in half the time. The window, 105 to 455 ns,
-* holds two whole patterns and eight running periods (7 to 10, 14 to 17).
-tran 100p 460n
-let window_runs = 8
+* figures within 2 % at tt in half the time. The window starts at period 4
+* and ends as period window_stop_period begins.
+tran 100p $&run_stop
 
 * ----------------------------------------------------------------------------
 * Stage terminals
@@ -45,7 +68,63 @@ let found = 0
 * A run that stops early would leave the window short, not empty
 let needed = needed + 1
 let last_time = vecmax(time)
-if last_time > 454.9e-9
+if last_time > window_stop - 0.1e-9
+  let found = found + 1
+end
+
+* ----------------------------------------------------------------------------
+* Running periods
+* ----------------------------------------------------------------------------
+
+* A period runs when CKG is high a quarter period after CLK rises. The
+* window must hold running periods, skipped periods and first cycles after
+* a skip, or no figure is printed.
+let window_runs = 0
+let window_skips = 0
+let window_first = 0
+let period = 3
+while period < window_stop_period
+  let sample_time = 5e-9 + 25e-9 * period + 6.25e-9
+  meas tran gate_p$&period find v(ckg) at=$&sample_time
+  let needed = needed + 1
+  * A CKG caught between its levels is a clock fault, not a decision
+  set gate = gate_p$&period
+  if $gate > -1e9
+    if abs($gate - gate_level) > 0.8 * gate_level
+      let found = found + 1
+    end
+  end
+  let period = period + 1
+end
+let running = 0 * vector(window_stop_period)
+let period = 3
+while period < window_stop_period
+  set gate = gate_p$&period
+  if $gate > gate_level
+    let running[$&period] = 1
+  end
+  let period = period + 1
+end
+let period = 4
+while period < window_stop_period
+  if running[period] > 0.5
+    let window_runs = window_runs + 1
+    if running[period - 1] < 0.5
+      let window_first = window_first + 1
+    end
+  else
+    let window_skips = window_skips + 1
+  end
+  let period = period + 1
+end
+let needed = needed + 3
+if window_runs > 1.5
+  let found = found + 1
+end
+if window_skips > 0.5
+  let found = found + 1
+end
+if window_first > 1.5
   let found = found + 1
 end
 
@@ -58,8 +137,8 @@ foreach stage 1 2 3
   foreach side 1 2
     let above = v(xcore.s{$stage}_n$side) - vin_s{$stage}
     let below = vout_s{$stage} - v(xcore.s{$stage}_n$side)
-    meas tran above_s{$stage}b$side max above from=105n to=455n
-    meas tran below_s{$stage}b$side max below from=105n to=455n
+    meas tran above_s{$stage}b$side max above from=$&window_start to=$&window_stop
+    meas tran below_s{$stage}b$side max below from=$&window_start to=$&window_stop
   end
 end
 let receive_overshoot_v = -1e9
@@ -87,9 +166,9 @@ end
 let gate_above_node_v = -1e9
 foreach stage 1 2 3
   let lead = (v(xcore.s{$stage}_g1) - v(xcore.s{$stage}_n1)) - 100 * (v(aa{$stage}) gt 0.3)
-  meas tran lead_s{$stage}b1 max lead from=105n to=455n
+  meas tran lead_s{$stage}b1 max lead from=$&window_start to=$&window_stop
   let lead = (v(xcore.s{$stage}_g2) - v(xcore.s{$stage}_n2)) - 100 * (v(ab{$stage}) gt 0.3)
-  meas tran lead_s{$stage}b2 max lead from=105n to=455n
+  meas tran lead_s{$stage}b2 max lead from=$&window_start to=$&window_stop
 end
 foreach branch s1b1 s1b2 s2b1 s2b2 s3b1 s3b2
   let needed = needed + 1
@@ -112,20 +191,25 @@ foreach stage 1 2 3
   foreach side 1 2
     let lead = v(xcore.s{$stage}_g$side) - vin_s{$stage} - 0.7
     let node_above_input = v(xcore.s{$stage}_n$side) - vin_s{$stage}
-    foreach period 7 8 9 10 14 15 16 17
-      let start = 5e-9 + 25e-9 * $period + 12.5e-9 * ($side - 1)
-      let stop = start + 12.5e-9
-      meas tran boost_s{$stage}b{$side}p$period when lead=0 rise=1 from=$&start to=$&stop
-      meas tran margin_s{$stage}b{$side}p$period find node_above_input at=boost_s{$stage}b{$side}p$period
-      let needed = needed + 1
-      * An if line does not expand {$name}, so the name goes through a variable
-      set margin = margin_s{$stage}b{$side}p$period
-      if $margin < 1e9
-        let found = found + 1
-        if $margin < boost_node_margin_v
-          let boost_node_margin_v = $margin
+    let period = 4
+    while period < window_stop_period
+      if running[period] > 0.5
+        let start = 5e-9 + 25e-9 * period + 12.5e-9 * ($side - 1)
+        let stop = start + 12.5e-9
+        set name = s{$stage}b{$side}p$&period
+        meas tran boost_$name when lead=0 rise=1 from=$&start to=$&stop
+        meas tran margin_$name find node_above_input at=boost_$name
+        let needed = needed + 1
+        * An if line does not expand {$name}, so the name goes through a variable
+        set margin = margin_$name
+        if $margin < 1e9
+          let found = found + 1
+          if $margin < boost_node_margin_v
+            let boost_node_margin_v = $margin
+          end
         end
       end
+      let period = period + 1
     end
   end
 end
@@ -134,9 +218,9 @@ end
 * Supply charge per running cycle and output level
 * ----------------------------------------------------------------------------
 
-meas tran charge_high integ i(vvddh) from=105n to=455n
-meas tran charge_low integ i(vvddl) from=105n to=455n
-meas tran vneg_mean_v avg v(vneg) from=105n to=455n
+meas tran charge_high integ i(vvddh) from=$&window_start to=$&window_stop
+meas tran charge_low integ i(vvddl) from=$&window_start to=$&window_stop
+meas tran vneg_mean_v avg v(vneg) from=$&window_start to=$&window_stop
 let needed = needed + 3
 if charge_high < 1
   let found = found + 1
@@ -164,6 +248,8 @@ if found = needed
   echo "vddh_charge_pc = $&vddh_charge_pc"
   echo "vddl_charge_pc = $&vddl_charge_pc"
   echo "vneg_mean_v = $&vneg_mean_v"
+  echo "window_runs = $&window_runs"
+  echo "window_first_cycles = $&window_first"
 else
   echo "error: a stage measure is missing; no figure printed"
 end

@@ -140,12 +140,12 @@ C {lab_pin.sym} 180 1040 0 0 {name=l82 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 1070 2 0 {name=l83 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 1040 2 0 {name=l84 sig_type=std_logic lab=GND}
 T {slow fall until the output switch is driven, so the node passes VOUT as the other plate starts up} 140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1040 0 0 {name=MNS L=0.5 W=150 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1040 0 0 {name=MNS L=0.5 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 1010 2 0 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 1040 0 0 {name=l86 sig_type=std_logic lab=GNS}
 C {lab_pin.sym} 540 1070 2 0 {name=l87 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 1040 2 0 {name=l88 sig_type=std_logic lab=GND}
-T {finishes the fall once the other plate has risen} 460 1100 0 0 0.2 0.2 {}
+T {finishes the fall once the other plate has risen; its current through the output switch sets the undershoot below VOUT} 460 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1300 0 0 {name=MN1C L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 1270 2 0 {name=l89 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 180 1300 0 0 {name=l90 sig_type=std_logic lab=X2}

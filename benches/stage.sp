@@ -11,8 +11,9 @@
 
 * CKG follows CLK in each period after a CLK fall that found VNEG above
 * -6.0 V, as the controller's trip does, so the run and skip pattern is set
-* by the load and VNEG stays at the regulated level. A fixed pattern
-* over-pumped VNEG to -6.3 to -7.6 V at 0.1 mA. The first period always runs.
+* by the load and VNEG stays at the regulated level. A fixed pattern of four
+* runs and three skips took VNEG to -6.8 V at slow and -7.6 V at fast by the
+* end of its window at 0.1 mA. The first period always runs.
 Atrip   [vneg]  [vneg_high]  trip_sense
 Aclock  [clk]   [clock_high]  clock_sense
 Afall   clock_high  clock_low  clock_invert
@@ -28,9 +29,9 @@ Rckg    ckg_source   ckg  50
 .model gate_and     d_and(rise_delay=10p fall_delay=10p)
 .model gate_drive   dac_bridge(out_low=0 out_high={vddl} out_undef={vddl / 2} t_rise=200p t_fall=200p)
 
-* At 0.1 mA a firing is one cycle every 14 to 28 periods, so the window runs
-* to period 78 to hold at least two firings at every corner. At 1 mA the
-* pump runs one to three periods between skips.
+* At 0.1 mA a firing is one cycle every 15 (slow) to 37 (fast) periods, so
+* the window runs to period 78 to hold at least two firings at every corner.
+* At 1 mA the pump runs one to three periods between skips.
 .param window_periods = {rload > 30k ? 78 : 18}
 .csparam window_stop_period = {window_periods}
 .csparam window_start = 105n

@@ -382,14 +382,23 @@ did not land.
      - breaks the excursion rows
      - Release the boost when the node reaches VIN, not at a fixed plate
        level.
-     - Rows receive_overshoot and deliver_undershoot pending.
+     - On the stage bench with its trip at -6.0 V attempt 9 reads 0.72
+       to 0.86 V above VIN and 0.60 to 0.66 V below VOUT. Attempts 11 to
+       13 slowed the strong plate edges, set the aux plate trip by the
+       NMOS threshold and released stages 2 and 3 earlier (design
+       failures, note 3.10). deliver_undershoot was met, and
+       receive_overshoot read 0.5005 to 0.558 V at 1 mA. Rows pending.
    * - C4
      - The stage bench's fixed pattern over-pumps VNEG to -6.3 to
        -7.0 V, so its boost margin (-0.112 V at fast and 0.1 mA with the
        change) and excursions are not those of regulation.
      - degrades a margin
      - A pattern for each load, or a trip at -6.0 V.
-     - Pending (crossing-boost-margin).
+     - The stage bench gates CKG by a trip at -6.0 V on VNEG (design
+       failures, note 5.10). The window mean is -5.97 to -6.09 V at
+       every corner and load, and attempt 9 reads +0.141 V of boost
+       margin at slow and 0.1 mA against -0.131 V on the fixed
+       pattern.
    * - C5
      - Boost margin +0.023 V at fast, VDDH 3.0 V, 0.1 mA at regulation;
        first-cycle overshoot 2.5 to 3.0 V at start-up.

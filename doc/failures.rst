@@ -368,6 +368,46 @@ Fix
     history (commit f4371fc) and is described in "drawdownpump pump stage
     sequencing".
 
+3.10 Node excursions of the edge ordering (attempts 11 to 13, open)
+-------------------------------------------------------------------
+
+Symptom
+    On the stage bench with its trip at -6.0 V (note 5.10), attempt 9 of
+    note 3.9 reads a receiving node up to 0.72 V (slow), 0.77 V (tt) and
+    0.86 V (fast) above VIN, and a delivering node up to 0.60, 0.65 and
+    0.66 V below VOUT, against 0.5 V. Its stress, gate lead and boost
+    margin rows are met (extracted stage, 2026-12-21).
+Cause
+    Two parts add up. Once the input switch conducts, the strong plate
+    edge drives C_P through it, and with 1.3 to 1.9 V of boosted gate the
+    switch is about 70 Ohm, so the plate current alone lifts the node
+    0.25 to 0.35 V. The rest is timing. The node reaches VIN at a plate
+    level of about 2.13 V at every corner (the stage step over the
+    coupling ratio), while the aux driver's plate trip followed VDDH
+    (1.62 V at slow, 1.87 V at fast) and the boost arrived about 0.5 ns
+    later, so at fast the node was already 0.55 V above VIN. Stages 2 and
+    3 receive from a hold capacitor that the stage before is charging in
+    the same half period, so their VIN falls during the rise and the node
+    reaches it about 0.2 V of plate earlier than in stage 1. On the
+    delivering side the weak fall carried the node past VOUT before the
+    other plate's rise turned the output switch on, and at fast the
+    strong fall then added the same kind of current drop.
+Fix
+    Three attempts on the stage bench at every corner and both loads,
+    recorded in "drawdownpump pump stage sequencing", section 5. Attempt
+    11 (100 um strong rise, 10 um weak fall) met deliver_undershoot at
+    slow and tt and brought the overshoot to 0.47 to 0.79 V. Attempt 12
+    (aux plate trip set by the NMOS threshold, 75 um strong fall) met
+    deliver_undershoot everywhere, with the overshoot at 0.47 to 0.64 V.
+    Attempt 13 (an earlier boost release for stages 2 and 3) met every
+    stage row except receive_overshoot, which read 0.500 V at slow,
+    0.516 V at tt and 0.558 V at fast at 1 mA and 0.509 V at fast and
+    0.1 mA. None met every row, so none was run from rest and none is
+    kept. The design stays at attempt 9. A larger boost (C_aux, in the
+    drawn stage) or a current-limited final plate edge are the candidates
+    left, together with a hold capacitor large enough to keep VIN of
+    stages 2 and 3 from falling during the receive.
+
 4. Regulator
 ============
 
@@ -651,6 +691,31 @@ Fix
     None needed; every figure stays within its tolerance. The .ic values
     are this design's and must be taken again after a change that moves
     the regulation levels.
+
+5.10 The stage bench's fixed pattern over-pumped VNEG
+-----------------------------------------------------
+
+Symptom
+    With four periods running and three skipped, VNEG on the stage bench
+    fell from -6.0 V to -6.8 V at slow and -7.6 V at fast by 455 ns at
+    0.1 mA, and to -6.9 V at fast and 1 mA. The boost margin of attempt 9
+    fell with each running period, from +0.093 V in the first to
+    -0.131 V in the last at slow and 0.1 mA (design review C4).
+Cause
+    A fixed pattern cannot match the charge of a firing to the load. At
+    0.1 mA a single cycle lowers VNEG by 0.09 V (slow) to 0.2 V (fast),
+    which the load restores only after 15 to 37 periods.
+Fix
+    The bench gates CKG by a trip at -6.0 V on VNEG, sampled at each CLK
+    fall, so the load sets the pattern. The window runs to period 18 at
+    1 mA and to period 78 at 0.1 mA, and the bench prints no figure
+    unless it holds two running periods, two first cycles after a skip
+    and a skipped period. Window means are -5.97 to -6.09 V. A first
+    version gave the trip a band of 0.2 mV, and at slow and 0.1 mA VNEG
+    sat inside it at one CLK fall, so the latch went unknown and CKG sat
+    at half VDDL for a period. The trip has no band now, and a CKG sample
+    more than 10 % of VDDL away from both levels counts as a missing
+    measure.
 
 6. Layout
 =========

@@ -156,62 +156,107 @@ strong-rise NAND, 0.3 V below ground. The worst junction is the
 StrongARM's reset node at fast and tt (design failures, note 4.10) and the
 clamp body switch of stage 3 at slow (design review, C2).
 
-The stage bench drives the three stages from the real clocking with four
-periods running and three skipped, at 1 mA (6 kOhm) and 0.1 mA (60 kOhm).
-The table gives its figures for attempt 9, run on 2026-12-21, with 1 mA
-first.
+The stage bench drives the three extracted stages from the schematic
+clocking at 1 mA (6 kOhm) and 0.1 mA (60 kOhm). Its clock gate is a trip
+at -6.0 V on VNEG, in the bench. CKG follows CLK in each period after a
+CLK fall that found VNEG above -6.0 V, so the load sets the run and skip
+pattern and VNEG stays at the regulated level. At 1 mA the pump runs one
+to three periods between skips, and the window is periods 4 to 17 (105
+to 455 ns). At 0.1 mA each firing is a single cycle, every 15 periods at
+slow, 25 at tt and 37 at fast, and the window is periods 4 to 77 (105 to
+1955 ns). No figure is printed unless the window holds two running
+periods, two first cycles after a skip and a skipped period. The mean
+of VNEG over the window is -5.97 to -6.09 V at every corner and load.
+
+The fixed pattern used before (four periods running and three skipped)
+over-pumped VNEG to -6.8 V at slow and -7.6 V at fast by the end of its
+window at 0.1 mA, and attempt 9's boost margin fell with every running
+period, from +0.093 V in the first to -0.131 V at slow (design review C4,
+design failures note 5.10). The table gives the landed clocking and
+attempt 9 on the trip, with the 1 mA figure first (extracted stage,
+schematic clocking, 2026-12-21, runs from 13:19 to 13:42 UTC).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Clocking
+     - Corner
+     - Stress
      - Node above VIN
      - Node below VOUT
      - Gate lead
      - Boost margin
-     - Stress
      - Junction
-   * - tt
-     - 0.73 / 0.63 V
-     - 0.62 / 0.50 V
-     - 0.24 V
-     - +0.152 / -0.113 V
-     - 3.64 V
-     - 0.64 V
-   * - slow
-     - 0.75 / 0.58 V
-     - 0.62 / 0.46 V
-     - 0.22 V
-     - +0.121 / -0.131 V
-     - 3.33 V
-     - 0.68 V
-   * - fast
-     - 0.75 / 0.69 V
-     - 0.58 / 0.51 V
-     - 0.27 V
-     - +0.170 / -0.106 V
-     - 3.90 V
-     - 0.56 V
+   * - landed
+     - tt
+     - 4.01 / 4.01 V
+     - 1.748 / 1.689 V
+     - 1.065 / 1.017 V
+     - 0.57 / 0.57 V
+     - +1.138 / +1.145 V
+     - 0.78 / 0.78 V
+   * - landed
+     - slow
+     - 3.60 / 3.60 V
+     - 1.318 / 1.244 V
+     - 0.839 / 0.763 V
+     - 0.50 / 0.50 V
+     - +0.835 / +0.835 V
+     - 0.80 / 0.80 V
+   * - landed
+     - fast
+     - 4.48 / 4.46 V
+     - 2.173 / 2.129 V
+     - 1.263 / 1.233 V
+     - 0.64 / 0.64 V
+     - +1.439 / +1.440 V
+     - 0.80 / 0.80 V
+   * - attempt 9
+     - tt
+     - 3.63 / 3.63 V
+     - 0.772 / 0.740 V
+     - 0.654 / 0.614 V
+     - 0.24 / 0.24 V
+     - +0.291 / +0.300 V
+     - 0.63 / 0.63 V
+   * - attempt 9
+     - slow
+     - 3.35 / 3.35 V
+     - 0.721 / 0.667 V
+     - 0.598 / 0.538 V
+     - 0.22 / 0.22 V
+     - +0.144 / +0.141 V
+     - 0.67 / 0.67 V
+   * - attempt 9
+     - fast
+     - 3.90 / 3.90 V
+     - 0.858 / 0.821 V
+     - 0.658 / 0.631 V
+     - 0.27 / 0.27 V
+     - +0.460 / +0.462 V
+     - 0.55 / 0.55 V
 
-At slow and 0.1 mA the drivers of commit d547435 read -0.133 V of boost
-margin and 0.580 V of overshoot on the present stage bench, against
--0.131 V and 0.582 V with the interlock. The stage rows are therefore
-missed by the fixed-level release and the over-pumped pattern of the
-edge ordering itself (design review, C3 and C4), not by the interlock.
+Attempt 9 meets stress_stage, gate_lead and boost_margin at every corner
+and load, and misses receive_overshoot and deliver_undershoot. The landed
+clocking misses stress_stage at tt and fast and both excursion rows
+everywhere, by 0.26 to 1.67 V.
 
 5. Status
 =========
 
 The interlock removes the stall of design review C1, and a start from rest
 meets the start-up stress of 4.0 V at every corner, and at tt with VDDH
-3.6 V, without a soft start. The change has still not landed, because
-the stage bench misses receive_overshoot, deliver_undershoot and
-boost_margin (C3 and C4 are open), and boost_margin is met by the landed
-design. Attempt 9 stays in the project's history (commit f4371fc). The sequencer still senses stage 1
-only, and the release of the boost when the node reaches VIN (C3) was
-not attempted. The regulation deck at 1 mA was run
-beside the stage bench and was not used to judge the attempt. It read the
-figures below (extracted stage, 2026-12-21).
+3.6 V, without a soft start. The change has still not landed. On the
+stage bench with its trip at -6.0 V it meets stress_stage, gate_lead and
+boost_margin, but it misses receive_overshoot and deliver_undershoot
+(design review C3). Attempts 11 to 13 below went after the two excursions,
+and the last met every stage row except receive_overshoot, which it
+missed by at most 0.058 V. None was run from rest, because none met every
+stage row, so the clocking of section 2 remains attempt 9 (commit
+f4371fc). The
+sequencer still senses stage 1 only. For attempt 9 the regulation deck at
+1 mA was run beside the stage bench and was not used to judge it. It read
+the figures below (extracted stage, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +286,7 @@ figures below (extracted stage, 2026-12-21).
 The attempts on the interlock are numbered after the three of design
 failures note 3.7. Attempts 4 to 8 were judged on a start from rest of the
 pump and clocking alone (every period running, 1 mA, 600 ns, extracted
-stage, quick deck in the build folder), and attempts 9 and 10 on signoff's
+stage, quick deck in the build folder), and attempts 9 to 13 on signoff's
 benches. Every run was on 2026-12-21; times are UTC.
 
 .. list-table::
@@ -306,3 +351,128 @@ benches. Every run was on 2026-12-21; times are UTC.
        commit d547435 on the same bench.
      - Boost margin -0.130 V against -0.133 V for the old drivers, so the
        load was not the cause. Not kept; the design stays at attempt 9.
+   * - 9, again
+     - None. The stage bench now gates CKG by a trip at -6.0 V on VNEG
+       (section 4).
+     - Stage bench, every corner and both loads, 13:19 to 13:41, beside
+       the landed clocking on the same bench, 13:19 to 13:42.
+     - stress_stage, gate_lead and boost_margin met (+0.141 V at worst,
+       slow and 0.1 mA); receive_overshoot 0.86 V and
+       deliver_undershoot 0.66 V missed (fast, 1 mA).
+   * - 11
+     - Strong rise MPS of 100 um instead of 300 um, so that the plate
+       current through the input switch after the boost is smaller.
+       Weak fall MNW of 10 um instead of 15 um, so that the node passes
+       VOUT as the other plate starts up.
+     - Stage bench, every corner and both loads, 13:20 to 13:25.
+     - receive_overshoot 0.47 to 0.79 V, missed except at slow and
+       0.1 mA. deliver_undershoot met at slow and tt, missed at fast
+       (0.522 V at 1 mA, 0.50001 V at 0.1 mA).
+       Boost margin +0.156 V at worst. Not kept.
+   * - 12
+     - As 11, and MP1B of the aux driver 3 um instead of 9 um, so that
+       its plate trip follows the NMOS threshold instead of VDDH (DC trip
+       1.10, 1.12 and 1.14 V at slow, tt and fast against 1.27, 1.36 and
+       1.47 V). Strong fall MNS of 75 um instead of 150 um, because at
+       fast the undershoot came during the strong fall.
+     - Stage bench, every corner and both loads, 13:26 to 13:30.
+     - deliver_undershoot met everywhere (0.483 V at worst).
+       receive_overshoot 0.47 to 0.64 V, missed at every corner at
+       1 mA and at fast at 0.1 mA. Boost margin +0.107 V at worst. Not
+       kept.
+   * - 13
+     - As 12, and the aux drivers of stages 2 and 3 in a second cell
+       (aux_driver_early) with MP1B of 2 by 1 um, which releases the
+       boost about 0.1 to 0.2 V of plate earlier, because the VIN of
+       those stages falls while they receive.
+     - Stage bench, every corner and both loads, 13:31 to 13:35.
+     - Every stage row met except receive_overshoot: 0.5005 V (slow),
+       0.516 V (tt) and 0.558 V (fast) at 1 mA, 0.509 V at fast and
+       0.1 mA. Not kept, and not run from rest.
+
+The table gives attempts 11 to 13 on the stage bench with its trip, with
+the 1 mA figure first (extracted stage, schematic clocking).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Stress
+     - Node above VIN
+     - Node below VOUT
+     - Gate lead
+     - Boost margin
+     - Junction
+   * - 11
+     - tt
+     - 3.65 / 3.64 V
+     - 0.640 / 0.574 V
+     - 0.483 / 0.439 V
+     - 0.21 / 0.21 V
+     - +0.316 / +0.316 V
+     - 0.60 / 0.60 V
+   * - 11
+     - slow
+     - 3.37 / 3.36 V
+     - 0.510 / 0.469 V
+     - 0.456 / 0.396 V
+     - 0.20 / 0.20 V
+     - +0.161 / +0.156 V
+     - 0.65 / 0.65 V
+   * - 11
+     - fast
+     - 3.92 / 3.92 V
+     - 0.790 / 0.748 V
+     - 0.522 / 0.5000 V
+     - 0.23 / 0.23 V
+     - +0.466 / +0.467 V
+     - 0.52 / 0.52 V
+   * - 12
+     - tt
+     - 3.67 / 3.66 V
+     - 0.557 / 0.485 V
+     - 0.483 / 0.437 V
+     - 0.21 / 0.21 V
+     - +0.204 / +0.205 V
+     - 0.60 / 0.60 V
+   * - 12
+     - slow
+     - 3.38 / 3.37 V
+     - 0.504 / 0.466 V
+     - 0.455 / 0.395 V
+     - 0.20 / 0.20 V
+     - +0.111 / +0.107 V
+     - 0.65 / 0.65 V
+   * - 12
+     - fast
+     - 3.96 / 3.96 V
+     - 0.637 / 0.590 V
+     - 0.464 / 0.434 V
+     - 0.24 / 0.24 V
+     - +0.274 / +0.276 V
+     - 0.52 / 0.52 V
+   * - 13
+     - tt
+     - 3.67 / 3.67 V
+     - 0.516 / 0.443 V
+     - 0.483 / 0.437 V
+     - 0.21 / 0.21 V
+     - +0.205 / +0.207 V
+     - 0.60 / 0.60 V
+   * - 13
+     - slow
+     - 3.38 / 3.38 V
+     - 0.5005 / 0.463 V
+     - 0.455 / 0.395 V
+     - 0.20 / 0.20 V
+     - +0.111 / +0.106 V
+     - 0.65 / 0.65 V
+   * - 13
+     - fast
+     - 3.97 / 3.97 V
+     - 0.558 / 0.509 V
+     - 0.464 / 0.435 V
+     - 0.24 / 0.23 V
+     - +0.278 / +0.279 V
+     - 0.52 / 0.52 V

@@ -697,8 +697,9 @@ Fix
 
 Symptom
     With four periods running and three skipped, VNEG on the stage bench
-    fell from -6.0 V to -6.8 V at slow and -7.6 V at fast by 455 ns at
-    0.1 mA, and to -6.9 V at fast and 1 mA. The boost margin of attempt 9
+    (extracted stage, attempt 9, 2026-12-21) fell from -6.0 V to -6.8 V at
+    slow and -7.6 V at fast by 455 ns at 0.1 mA, and to -6.9 V at fast and
+    1 mA. The boost margin of attempt 9
     fell with each running period, from +0.093 V in the first to
     -0.131 V in the last at slow and 0.1 mA (design review C4).
 Cause

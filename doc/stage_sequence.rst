@@ -354,8 +354,10 @@ benches. Every run was on 2026-12-21; times are UTC.
    * - 9, again
      - None. The stage bench now gates CKG by a trip at -6.0 V on VNEG
        (section 4).
-     - Stage bench, every corner and both loads, 13:19 to 13:41, beside
-       the landed clocking on the same bench, 13:19 to 13:42.
+     - Stage bench with the fixed pattern at slow and 0.1 mA, 13:06,
+       which read -0.131 V of boost margin as before. Stage bench with
+       the trip, every corner and both loads, 13:19 to 13:41, beside the
+       landed clocking on the same bench, 13:19 to 13:42.
      - stress_stage, gate_lead and boost_margin met (+0.141 V at worst,
        slow and 0.1 mA); receive_overshoot 0.86 V and
        deliver_undershoot 0.66 V missed (fast, 1 mA).

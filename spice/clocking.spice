@@ -28,12 +28,14 @@ Xdrive_pa3 PA_H PB3 AA3 PA3 VDDH GND plate_driver
 Xdrive_pb3 PB_H PA3 AB3 PB3 VDDH GND plate_driver
 
 * Auxiliary drivers, each gated by its own plate
+* Stages 2 and 3 receive from a hold capacitor that is still being charged,
+* so their boost is released at a lower plate level.
 Xdrive_aa1 AA_H PA1 AA1 VDDH GND aux_driver
 Xdrive_ab1 AB_H PB1 AB1 VDDH GND aux_driver
-Xdrive_aa2 AA_H PA2 AA2 VDDH GND aux_driver
-Xdrive_ab2 AB_H PB2 AB2 VDDH GND aux_driver
-Xdrive_aa3 AA_H PA3 AA3 VDDH GND aux_driver
-Xdrive_ab3 AB_H PB3 AB3 VDDH GND aux_driver
+Xdrive_aa2 AA_H PA2 AA2 VDDH GND aux_driver_early
+Xdrive_ab2 AB_H PB2 AB2 VDDH GND aux_driver_early
+Xdrive_aa3 AA_H PA3 AA3 VDDH GND aux_driver_early
+Xdrive_ab3 AB_H PB3 AB3 VDDH GND aux_driver_early
 
 * Aux plate detectors
 * Only stage 1 is sensed. Stages 2 and 3 follow within a few hundred

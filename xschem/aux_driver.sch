@@ -29,12 +29,12 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 860 30 2 0 {name=l11 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 860 0 2 0 {name=l12 sig_type=std_logic lab=VDDH}
 T {input load as plate_driver} 780 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=MP1B L=0.5 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=MP1B L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 -30 2 0 {name=l13 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 1180 30 2 0 {name=l15 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1180 0 2 0 {name=l16 sig_type=std_logic lab=VDDH}
-T {sets the plate trip} 1100 60 0 0 0.2 0.2 {}
+T {weak, so the plate trip follows the NMOS threshold rather than VDDH, as the plate level at which the node reaches VIN does} 1100 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 0 0 0 {name=MN2 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 2 0 {name=l17 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=X1}

@@ -128,24 +128,24 @@ C {lab_pin.sym} 1140 780 0 0 {name=l74 sig_type=std_logic lab=GW}
 C {lab_pin.sym} 1180 810 2 0 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 780 2 0 {name=l76 sig_type=std_logic lab=VDDH}
 T {10 to 90 % in about 2 ns at tt while the node floats, so the aux boost can follow} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 780 0 0 {name=MPS L=0.5 W=300 nf=25 ad=45.24 as=45.24 pd=319.54 ps=319.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 780 0 0 {name=MPS L=0.5 W=100 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1500 750 2 0 {name=l77 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1460 780 0 0 {name=l78 sig_type=std_logic lab=GS}
 C {lab_pin.sym} 1500 810 2 0 {name=l79 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1500 780 2 0 {name=l80 sig_type=std_logic lab=VDDH}
-T {finishes the rise once the input switch conducts} 1420 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1040 0 0 {name=MNW L=0.5 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {finishes the rise once the input switch conducts; its current through the switch sets the overshoot above VIN} 1420 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1040 0 0 {name=MNW L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 1010 2 0 {name=l81 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 1040 0 0 {name=l82 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 1070 2 0 {name=l83 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 1040 2 0 {name=l84 sig_type=std_logic lab=GND}
-T {slow fall until the output switch is driven} 140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1040 0 0 {name=MNS L=0.5 W=150 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {slow fall until the output switch is driven, so the node passes VOUT as the other plate starts up} 140 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1040 0 0 {name=MNS L=0.5 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 1010 2 0 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 1040 0 0 {name=l86 sig_type=std_logic lab=GNS}
 C {lab_pin.sym} 540 1070 2 0 {name=l87 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 1040 2 0 {name=l88 sig_type=std_logic lab=GND}
-T {finishes the fall once the other plate has risen} 460 1100 0 0 0.2 0.2 {}
+T {finishes the fall once the other plate has risen; its current through the output switch sets the undershoot below VOUT} 460 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1300 0 0 {name=MN1C L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 1270 2 0 {name=l89 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 180 1300 0 0 {name=l90 sig_type=std_logic lab=X2}

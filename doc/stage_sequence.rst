@@ -257,7 +257,8 @@ stress at fast and at tt with VDDH 3.6 V, 3.50 and 3.56 % of backward
 charge in the first 20 cycles, and at fast a VNEG that hung at -5.81 V
 from 0.9 to 1.8 us (start-up deck, extracted stage, 2026-12-21). The
 clocking described in section 2 is therefore attempt 9 (commit f4371fc)
-with the sizes of attempts 11 to 13 as candidates, and none of them is in
+with the sizes of attempts 11 to 13 as candidates (attempt 13 is commit
+1378fa9), and none of them is in
 the design, whose clocking is still the first cut. The sequencer still
 senses stage 1 only. For attempt 9 the regulation deck at
 1 mA was run beside the stage bench and was not used to judge it. It read

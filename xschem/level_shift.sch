@@ -58,3 +58,15 @@ C {lab_pin.sym} 820 260 0 0 {name=l30 sig_type=std_logic lab=A}
 C {lab_pin.sym} 860 290 2 0 {name=l31 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 860 260 2 0 {name=l32 sig_type=std_logic lab=VDDH}
 T {drives three driver inputs and the wire} 780 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 260 0 0 {name=MNB L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1180 230 2 0 {name=l33 sig_type=std_logic lab=BL}
+C {lab_pin.sym} 1140 260 0 0 {name=l34 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1180 290 2 0 {name=l35 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1180 260 2 0 {name=l36 sig_type=std_logic lab=GND}
+T {same load on B as on A: without it INB's fall kicked B 0.54 V below ground (fast)} 1100 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 260 0 0 {name=MPB L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1500 230 2 0 {name=l37 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1460 260 0 0 {name=l38 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1500 290 2 0 {name=l39 sig_type=std_logic lab=BL}
+C {lab_pin.sym} 1500 260 2 0 {name=l40 sig_type=std_logic lab=VDDH}
+T {same load on B as on A} 1420 320 0 0 0.2 0.2 {}

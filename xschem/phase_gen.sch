@@ -7,8 +7,6 @@ E {}
 T {phase_gen.sch  four-phase handshake sequencer} -200 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -180 -200 0 0 {name=p1 lab=CKG}
 C {ipin.sym} -180 -170 0 0 {name=p2 lab=CLK}
-C {ipin.sym} -180 -140 0 0 {name=p3 lab=DPA}
-C {ipin.sym} -180 -110 0 0 {name=p4 lab=DPB}
 C {ipin.sym} -180 -80 0 0 {name=p5 lab=DAA}
 C {ipin.sym} -180 -50 0 0 {name=p6 lab=DAB}
 C {opin.sym} -180 -20 0 0 {name=p7 lab=PA_L}
@@ -30,30 +28,6 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=CKG}
 C {lab_pin.sym} 540 30 2 0 {name=l7 sig_type=std_logic lab=CKGB}
 C {lab_pin.sym} 540 0 2 0 {name=l8 sig_type=std_logic lab=VDDL}
 T {local complement} 460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNPA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -30 2 0 {name=l9 sig_type=std_logic lab=DPAB}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=DPA}
-C {lab_pin.sym} 860 30 2 0 {name=l11 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 860 0 2 0 {name=l12 sig_type=std_logic lab=GND}
-T {local complement} 780 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 0 0 0 {name=MPPA L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -30 2 0 {name=l13 sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=DPA}
-C {lab_pin.sym} 1180 30 2 0 {name=l15 sig_type=std_logic lab=DPAB}
-C {lab_pin.sym} 1180 0 2 0 {name=l16 sig_type=std_logic lab=VDDL}
-T {local complement} 1100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MNPB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 2 0 {name=l17 sig_type=std_logic lab=DPBB}
-C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=DPB}
-C {lab_pin.sym} 1500 30 2 0 {name=l19 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1500 0 2 0 {name=l20 sig_type=std_logic lab=GND}
-T {local complement} 1420 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MPPB L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 230 2 0 {name=l21 sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 180 260 0 0 {name=l22 sig_type=std_logic lab=DPB}
-C {lab_pin.sym} 220 290 2 0 {name=l23 sig_type=std_logic lab=DPBB}
-C {lab_pin.sym} 220 260 2 0 {name=l24 sig_type=std_logic lab=VDDL}
-T {local complement} 140 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MNAA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 2 0 {name=l25 sig_type=std_logic lab=DAAB}
 C {lab_pin.sym} 500 260 0 0 {name=l26 sig_type=std_logic lab=DAA}
@@ -86,10 +60,10 @@ C {lab_pin.sym} 220 520 2 0 {name=l44 sig_type=std_logic lab=GND}
 T {AB falls first on CKG} 140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MNABB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 490 2 0 {name=l45 sig_type=std_logic lab=AB_L}
-C {lab_pin.sym} 500 520 0 0 {name=l46 sig_type=std_logic lab=DPBB}
+C {lab_pin.sym} 500 520 0 0 {name=l46 sig_type=std_logic lab=DAA}
 C {lab_pin.sym} 540 550 2 0 {name=l47 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 520 2 0 {name=l48 sig_type=std_logic lab=GND}
-T {AB falls first on CKG} 460 580 0 0 0.2 0.2 {}
+T {AB armed with PB once AA is down} 460 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=MPABA L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 490 2 0 {name=l49 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 820 520 0 0 {name=l50 sig_type=std_logic lab=CKG}
@@ -98,7 +72,7 @@ C {lab_pin.sym} 860 520 2 0 {name=l52 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 780 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 520 0 0 {name=MPABB L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 490 2 0 {name=l53 sig_type=std_logic lab=ABM}
-C {lab_pin.sym} 1140 520 0 0 {name=l54 sig_type=std_logic lab=DPBB}
+C {lab_pin.sym} 1140 520 0 0 {name=l54 sig_type=std_logic lab=DAA}
 C {lab_pin.sym} 1180 550 2 0 {name=l55 sig_type=std_logic lab=AB_L}
 C {lab_pin.sym} 1180 520 2 0 {name=l56 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1100 580 0 0 0.2 0.2 {}
@@ -116,10 +90,10 @@ C {lab_pin.sym} 220 780 2 0 {name=l64 sig_type=std_logic lab=GND}
 T {series pull-down, 2x width} 140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MNPBB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 750 2 0 {name=l65 sig_type=std_logic lab=PB_L}
-C {lab_pin.sym} 500 780 0 0 {name=l66 sig_type=std_logic lab=DPA}
+C {lab_pin.sym} 500 780 0 0 {name=l66 sig_type=std_logic lab=DAA}
 C {lab_pin.sym} 540 810 2 0 {name=l67 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 780 2 0 {name=l68 sig_type=std_logic lab=GND}
-T {PB waits for AB down or PA down} 460 840 0 0 0.2 0.2 {}
+T {PB waits for AB down or AA down} 460 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=MPPBA1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 750 2 0 {name=l69 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 820 780 0 0 {name=l70 sig_type=std_logic lab=CKG}
@@ -134,7 +108,7 @@ C {lab_pin.sym} 1180 780 2 0 {name=l76 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1100 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 780 0 0 {name=MPPBB L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 750 2 0 {name=l77 sig_type=std_logic lab=PBP}
-C {lab_pin.sym} 1460 780 0 0 {name=l78 sig_type=std_logic lab=DPA}
+C {lab_pin.sym} 1460 780 0 0 {name=l78 sig_type=std_logic lab=DAA}
 C {lab_pin.sym} 1500 810 2 0 {name=l79 sig_type=std_logic lab=PB_L}
 C {lab_pin.sym} 1500 780 2 0 {name=l80 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1420 840 0 0 0.2 0.2 {}
@@ -152,10 +126,10 @@ C {lab_pin.sym} 540 1040 2 0 {name=l88 sig_type=std_logic lab=GND}
 T {series pull-down, 2x width} 460 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1040 0 0 {name=MNPAB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1010 2 0 {name=l89 sig_type=std_logic lab=PA_L}
-C {lab_pin.sym} 820 1040 0 0 {name=l90 sig_type=std_logic lab=DPB}
+C {lab_pin.sym} 820 1040 0 0 {name=l90 sig_type=std_logic lab=DAB}
 C {lab_pin.sym} 860 1070 2 0 {name=l91 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1040 2 0 {name=l92 sig_type=std_logic lab=GND}
-T {PA waits for PB down or AA down} 780 1100 0 0 0.2 0.2 {}
+T {PA waits for AB down or AA down} 780 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 1040 0 0 {name=MPPAA1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1010 2 0 {name=l93 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1140 1040 0 0 {name=l94 sig_type=std_logic lab=CKGB}
@@ -170,7 +144,7 @@ C {lab_pin.sym} 1500 1040 2 0 {name=l100 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1420 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MPPAB L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1270 2 0 {name=l101 sig_type=std_logic lab=PAP}
-C {lab_pin.sym} 180 1300 0 0 {name=l102 sig_type=std_logic lab=DPB}
+C {lab_pin.sym} 180 1300 0 0 {name=l102 sig_type=std_logic lab=DAB}
 C {lab_pin.sym} 220 1330 2 0 {name=l103 sig_type=std_logic lab=PA_L}
 C {lab_pin.sym} 220 1300 2 0 {name=l104 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 140 1360 0 0 0.2 0.2 {}
@@ -179,13 +153,13 @@ C {lab_pin.sym} 540 1270 2 0 {name=l105 sig_type=std_logic lab=AA_L}
 C {lab_pin.sym} 500 1300 0 0 {name=l106 sig_type=std_logic lab=CKGB}
 C {lab_pin.sym} 540 1330 2 0 {name=l107 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 1300 2 0 {name=l108 sig_type=std_logic lab=GND}
-T {AA waits for PA up} 460 1360 0 0 0.2 0.2 {}
+T {AA armed with PA once AB is down} 460 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=MNAAB L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1270 2 0 {name=l109 sig_type=std_logic lab=AA_L}
-C {lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=DPAB}
+C {lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=DAB}
 C {lab_pin.sym} 860 1330 2 0 {name=l111 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1300 2 0 {name=l112 sig_type=std_logic lab=GND}
-T {AA waits for PA up} 780 1360 0 0 0.2 0.2 {}
+T {AA armed with PA once AB is down} 780 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 1300 0 0 {name=MPAAA L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1270 2 0 {name=l113 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 1140 1300 0 0 {name=l114 sig_type=std_logic lab=CKGB}
@@ -194,7 +168,7 @@ C {lab_pin.sym} 1180 1300 2 0 {name=l116 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1100 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1300 0 0 {name=MPAAB L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 1270 2 0 {name=l117 sig_type=std_logic lab=AAM}
-C {lab_pin.sym} 1460 1300 0 0 {name=l118 sig_type=std_logic lab=DPAB}
+C {lab_pin.sym} 1460 1300 0 0 {name=l118 sig_type=std_logic lab=DAB}
 C {lab_pin.sym} 1500 1330 2 0 {name=l119 sig_type=std_logic lab=AA_L}
 C {lab_pin.sym} 1500 1300 2 0 {name=l120 sig_type=std_logic lab=VDDL}
 T {series pull-up, 2x width} 1420 1360 0 0 0.2 0.2 {}

@@ -4,48 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {plate_detect.sch  plate Schmitt trigger with VDDL output latch} -200 -300 0 0 0.4 0.4 {}
+T {plate_detect.sch  aux plate detector with VDDL output latch} -200 -300 0 0 0.4 0.4 {}
 C {ipin.sym} -180 -200 0 0 {name=p1 lab=PLATE}
 C {opin.sym} -180 -170 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -180 -140 0 0 {name=p3 lab=VDDH}
 C {iopin.sym} -180 -110 0 0 {name=p4 lab=VDDL}
 C {iopin.sym} -180 -80 0 0 {name=p5 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MN1 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 -30 2 0 {name=l1 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 220 -30 2 0 {name=l1 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PLATE}
 C {lab_pin.sym} 220 30 2 0 {name=l3 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 0 2 0 {name=l4 sig_type=std_logic lab=GND}
-T {sets the rising trip with MN3} 140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN2 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 -30 2 0 {name=l5 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=PLATE}
-C {lab_pin.sym} 540 30 2 0 {name=l7 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 540 0 2 0 {name=l8 sig_type=std_logic lab=GND}
-T {series half of the pull-down} 460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MN3 L=0.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 -30 2 0 {name=l9 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 860 30 2 0 {name=l11 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 860 0 2 0 {name=l12 sig_type=std_logic lab=GND}
-T {feedback, raises the rising trip} 780 60 0 0 0.2 0.2 {}
+T {trip near mid-rail with MP1; an aux plate swings rail to rail in 0.4 ns, so it needs no hysteresis} 140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=MP1 L=0.5 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 -30 2 0 {name=l13 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=PLATE}
-C {lab_pin.sym} 1180 30 2 0 {name=l15 sig_type=std_logic lab=PX}
+C {lab_pin.sym} 1180 30 2 0 {name=l15 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1180 0 2 0 {name=l16 sig_type=std_logic lab=VDDH}
-T {sets the falling trip with MP3} 1100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 0 0 0 {name=MP2 L=0.5 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 2 0 {name=l17 sig_type=std_logic lab=PX}
-C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=PLATE}
-C {lab_pin.sym} 1500 30 2 0 {name=l19 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1500 0 2 0 {name=l20 sig_type=std_logic lab=VDDH}
-T {series half of the pull-up} 1420 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 260 0 0 {name=MP3 L=0.5 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 230 2 0 {name=l21 sig_type=std_logic lab=PX}
-C {lab_pin.sym} 180 260 0 0 {name=l22 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 220 290 2 0 {name=l23 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 220 260 2 0 {name=l24 sig_type=std_logic lab=VDDH}
-T {feedback, lowers the falling trip} 140 320 0 0 0.2 0.2 {}
+T {trip near mid-rail with MN1. A stacked Schmitt input let a fast plate edge lift its inner node 0.48 V above VDDH} 1100 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 260 0 0 {name=MNY L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 230 2 0 {name=l25 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 500 260 0 0 {name=l26 sig_type=std_logic lab=Y}

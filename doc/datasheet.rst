@@ -15,7 +15,10 @@ Applications", Section II.B) pump charge out of a 400 pF MIM reservoir.
 Every NMOS of the cell sits in its own deep n-well tied to VDDH, and its
 body is switched to the lower of its channel terminals. A four-phase
 sequencer on VDDL with level shifters and drivers on VDDH runs one pump
-cycle per period of the 40 MHz clock.
+cycle per period of the 40 MHz clock. The drivers of each stage set the
+order of its edges in the VDDH domain: a plate rises only once the other
+plate of its stage is down, and an aux plate rises only as its own plate
+passes a fixed level, so that no MOS of the pump sees more than 4.0 V.
 
 A res_high_po divider from VREF (1.2 V) to VNEG carries 32 taps selected by
 TRIM[4:0]. A PMOS-input StrongARM comparator samples the selected tap
@@ -36,7 +39,7 @@ The signal flow is shown below.
      +-----------+  CKG  +-----------+  12 plates  +---------------------+
      | pump_ctrl |------>| clocking  |------------>| pump_core           |---> VNEG
      |           |       | sequencer |             | 3 x pump_stage,     |
-     |           |<--+   | shifters  |<-- plates --| hold capacitors,    |
+     |           |<--+   | shifters  |<- AA1, AB1 -| hold capacitors,    |
      +-----------+   |   | drivers   |  (detect)   | 400 pF reservoir    |
            ^ DEC     |   +-----------+             +---------------------+
            |         |        | SAMPLE                        |

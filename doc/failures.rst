@@ -201,13 +201,11 @@ Cause
     reservoir lags, the full plate swing adds to the difference between
     the stage's nodes.
 Fix
-    The bleeders hold X1 and X2 at ground while EN is low. The start-up
-    stress itself stays open. The edge ordering of note 3.7 brought it to
-    3.80 V at tt but stalled stage 3 in a start at fast, so it is not in
-    the design. The interlock of note 3.9 meets the row at every corner
-    without a soft start (3.90 V at fast), but it is not in the design
-    either. A soft start (reduced plate swing while the steps build) is
-    not designed yet.
+    The bleeders hold X1 and X2 at ground while EN is low. The edge
+    ordering of note 3.7 brought the stress to 3.80 V at tt but stalled
+    stage 3 in a start at fast. The interlock of note 3.9 meets the row at
+    every corner without a soft start (3.90 V at fast), and it is the
+    design's clocking from 2026-12-21 on (design review, section 8).
 
 3.3 The input switch's gate lagged a falling plate
 --------------------------------------------------
@@ -247,10 +245,11 @@ Cause
     stress is about twice the swing less the stage step, and grows with
     VDDH.
 Fix
-    None in the design. The edge ordering of note 3.7 met the row at
-    every corner in steady state (regulation deck, extracted stage,
-    3.60 V at tt and 1 mA, 3.89 V at fast and 0.1 mA, 2026-12-21) but is
-    not kept, because it stalls stage 3 in a start at fast.
+    The edge ordering of note 3.7 met the row at every corner in steady
+    state (regulation deck, extracted stage, 3.60 V at tt and 1 mA,
+    3.89 V at fast and 0.1 mA, 2026-12-21) but stalled stage 3 in a start
+    at fast. Its attempt 9 (note 3.9) is the design's clocking from
+    2026-12-21 on.
 
 3.5 A precharged deck read its own start as stress
 --------------------------------------------------
@@ -316,12 +315,11 @@ Fix
     stage 3: a plate held by the weak pull-down against C_P and the
     reservoir hovered at the other plate's interlock level and its aux
     plate never rose (design review C1). That start-up deck read 4.64 V,
-    -3.21 % and 93 % backward charge in the first cycles. The first-cut
-    clocking stays in the design. The attempt stays in the project's
-    history (commit d547435), and its interlock needs hysteresis, a
-    time-out or sensing of the last stage before it can return. Attempts
-    4 to 10 repaired the start-up interlock (note 3.9); the stage bench
-    still misses the excursion and boost-margin rows.
+    -3.21 % and 93 % backward charge in the first cycles, so the attempt
+    did not land (commit d547435). Attempts 4 to 10 repaired the start-up
+    interlock (note 3.9), and attempt 9 landed once the stage bench read
+    its boost margin at the regulated level (note 5.10). The excursion
+    rows are still missed (note 3.10).
 
 3.8 Inner nodes of the attempt's drivers
 ----------------------------------------
@@ -364,9 +362,11 @@ Fix
     and 3.62 V at tt. The stage bench still missed receive_overshoot
     (0.75 V), deliver_undershoot (0.63 V) and boost_margin (-0.131 V at
     slow and 0.1 mA; the drivers of d547435 read -0.133 V on the same
-    bench), so the change did not land; it stays in the project's
-    history (commit f4371fc) and is described in "drawdownpump pump stage
-    sequencing".
+    bench), so the change did not land then (commit f4371fc). On the
+    stage bench with its trip at -6.0 V (note 5.10) its boost margin is
+    +0.141 V at worst, and it is the design's clocking from 2026-12-21
+    on, described in "drawdownpump pump stage sequencing" and reviewed in
+    section 8 of the design review.
 
 3.10 Node excursions of the edge ordering (attempts 11 to 13, open)
 -------------------------------------------------------------------
@@ -410,8 +410,8 @@ Fix
     start-up time was found. At tt with VDDH 3.6 V it read 4.02 V and
     3.56 %. The regulation deck at fast read 3.96 V, 0.68 % and 0.68 % of
     backward charge at 0.1 mA, and at 1 mA it held a single PFM period in
-    0.5 us. None of the attempts is kept, and the landed clocking stays
-    the first cut. A larger boost (C_aux, in the
+    0.5 us. None of attempts 11 to 13 is kept, and the design's clocking
+    is attempt 9. A larger boost (C_aux, in the
     drawn stage) or a current-limited final plate edge are the candidates
     left, together with a hold capacitor large enough to keep VIN of
     stages 2 and 3 from falling during the receive.

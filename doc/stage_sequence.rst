@@ -244,23 +244,22 @@ everywhere, by 0.26 to 1.67 V.
 5. Status
 =========
 
-The interlock removes the stall of design review C1, and a start from rest
-meets the start-up stress of 4.0 V at every corner, and at tt with VDDH
-3.6 V, without a soft start. The change has still not landed. On the
-stage bench with its trip at -6.0 V it meets stress_stage, gate_lead and
-boost_margin, but it misses receive_overshoot and deliver_undershoot
-(design review C3). Attempts 11 to 13 below went after the two excursions,
-and the last met every stage row except receive_overshoot, which it
-missed by at most 0.058 V. Attempt 13 was then run from rest with the
-whole circuit, and it lost what attempt 9 had gained there: 4.02 V of
-stress at fast and at tt with VDDH 3.6 V, 3.50 and 3.56 % of backward
-charge in the first 20 cycles, and at fast a VNEG that hung at -5.81 V
-from 0.9 to 1.8 us (start-up deck, extracted stage, 2026-12-21). The
-clocking described in section 2 is therefore attempt 9 (commit f4371fc)
-with the sizes of attempts 11 to 13 as candidates (attempt 13 is commit
-1378fa9), and none of them is in
-the design, whose clocking is still the first cut. The sequencer still
-senses stage 1 only. For attempt 9 the regulation deck at
+Attempt 9, described in sections 2 and 3, is the design's clocking from
+2026-12-21 on. It was reviewed before it landed (design review, section
+8). The interlock removes the stall of design review C1, and a start from
+rest meets the start-up stress of 4.0 V at every corner, and at tt with
+VDDH 3.6 V, without a soft start. On the stage bench with its trip at
+-6.0 V it meets stress_stage, gate_lead and boost_margin, but it misses
+receive_overshoot and deliver_undershoot (design review C3). Attempts 11
+to 13 below went after the two excursions, and the last met every stage
+row except receive_overshoot, which it missed by at most 0.058 V. Attempt
+13 was then run from rest with the whole circuit, and it lost what
+attempt 9 had gained there: 4.02 V of stress at fast and at tt with VDDH
+3.6 V, 3.50 and 3.56 % of backward charge in the first 20 cycles, and at
+fast a VNEG that hung at -5.81 V from 0.9 to 1.8 us (start-up deck,
+extracted stage, 2026-12-21). Attempts 11 to 13 (attempt 13 is commit
+1378fa9) are therefore not in the design. The sequencer still senses
+stage 1 only. For attempt 9 the regulation deck at
 1 mA was run beside the stage bench and was not used to judge it. It read
 the figures below (extracted stage, 2026-12-21).
 

@@ -26,7 +26,7 @@ The signal flow is shown below.
  +-----------+  CKG  +-----------+  12 plates  +---------------------+
  | pump_ctrl |------>| clocking  |------------>| pump_core           |---> VNEG
  | (kit      |       | phase_gen |             | 3 x pump_stage,     |
- |  cells)   |<--+   | shifters  |<-- plates --| hold caps, 400 pF,  |
+ |  cells)   |<--+   | shifters  |<- AA1, AB1 -| hold caps, 400 pF,  |
  +-----------+   |   | drivers   |  (detect)   | NPN and well models |
        ^ DEC     |   +-----------+             +---------------------+
        |         |        | SAMPLE                        |
@@ -537,6 +537,6 @@ vectors is generated from the same netlist, with the extracted stage, by
   check them.
 - `doc/failures.rst`: design failures met so far, with symptom, cause and
   fix.
-- `doc/stage_sequence.rst`: the edge ordering within each stage that was
-  tried for design review R13 and did not land.
+- `doc/stage_sequence.rst`: the edge ordering within each stage (design
+  review R13) and the start-up interlock, with every recorded attempt.
 - `signoff/pending`: every open row and every part not yet built.

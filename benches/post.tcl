@@ -24,9 +24,9 @@ proc run {command} {
 cd $folder
 switch -- $bench {
     startup {
-        # Settling against the mean of the last 400 ns, then the first
+        # Settling against the mean of the last 350 ns, then the first
         # running cycles and the stress of the whole run from 0 V
-        run [list tclsh [file join $tools vneg.tcl] startup $deck $raw -final 400n]
+        run [list tclsh [file join $tools vneg.tcl] startup $deck $raw -final 350n]
         run [list tclsh [file join $tools stress.tcl] $deck $raw]
         run [list tclsh [file join $tools backward.tcl] $deck $raw xdut.ckg clk -first 20]
     }

@@ -30,16 +30,12 @@ set num_threads=1
 * The figures come from benches/post.tcl.
 *
 * Start-up time is the last exit of the one-period average from the band
-* around the mean of the last 400 ns, so only exits before the stop count.
-* The average stays in the band from 0.81 us on at tt and from 1.09 us on
-* at slow. At fast the regulated mean wanders by about 1.5 %, and the
-* average came back into the band at 1.32, 1.45, 1.55, 1.68 and 1.92 us,
-* so the fast figure is the last return before the stop, and any shorter
-* run reads an earlier time there. Slow needs 1.8 us for whole PFM periods
-* in both final windows, and so does tt: a run of 1.3 us there had none in
-* the window before the final one. The CI waveform at tt cut at 1.6 and
-* 1.8 us read the same start-up time and a final error 0.06 to 0.11 % from
-* the 2.0 us run.
+* around the mean of the last 350 ns, so only exits before the stop count.
+* Both final windows need whole PFM periods. At slow the pump runs every
+* period until 1.21 us, and two windows of 400 ns held none between 1.0
+* and 1.4 us, while 350 ns read 1.105 us and -0.52 % (CI waveform of
+* 2026-12-21); at tt and fast the two lengths read the same figures. A run
+* of 1.3 us at tt had no whole period in the window before the final one.
 tran $&run_step $&run_stop
 write wave.raw
 .endc

@@ -345,7 +345,8 @@ given only the specification and that description, who ran cases on the
 stage bench and on copies of its deck. The review ran while the change
 was being tried in the top-level decks. Its findings are listed below.
 C1 was confirmed by the top-level start-up deck at fast, so the change
-did not land.
+did not land then. Attempt 9 repaired C1 and landed after the review of
+section 9.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +371,8 @@ did not land.
        (design failures, note 3.7). Attempt 9 latched the interlock and
        timed out both weak phases: start-up deck 3.90 V at fast, 3.94 V
        at tt with VDDH 3.6 V, 3.40 V at slow, every start settled (design
-       failures, note 3.9). It misses the stage rows of C3 and C4 and was
-       not reviewed again, so it is not in the design.
+       failures, note 3.9). It was reviewed in section 9 and is the
+       design's clocking from 2026-12-21 on.
    * - C2
      - Clamp body switch junctions 0.63 V forward at tt in steady state
        and 0.79 V in a start.
@@ -513,3 +514,163 @@ it as absent) and model runs in Icarus. The findings are listed below.
        to the VREF present and that the detector catches only a VREF
        below about 0.6 V.
      - Datasheet, timing rules.
+
+8. Review of attempt 13 of the stage sequencing
+===============================================
+
+Attempt 13 (design failures, note 3.10) met every stage row but one on
+the stage bench, so it was described in "drawdownpump pump stage
+sequencing" and reviewed before it could land, by a reviewer given only
+the specification and that description. The reviewer ran the stage,
+start-up and regulation benches and copies of them (pump and clocking
+alone from rest, VDDH and VDDL crossings, a 3 us skip at 0.1 mA), beside
+the same decks with attempt 9's sizes. D1, D2, D3, D5 and D6 confirmed
+the start-up runs of the change, so attempt 13 did not land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - Start from rest at fast and at tt with VDDH 3.6 V: the 10 um weak
+       fall leaves PB1 and PB2 at 2.0 to 2.2 V until CKG falls, PA2 rises
+       late and falls back, and stage 2's input switch conducts from X1
+       into its node in the first cycle: 3.50 % backward charge
+       (start-up deck, fast), 3.34 and 3.42 % on the reviewer's deck.
+     - blocks the design
+     - Attempt 9's plate driver sizes (0.32 to 0.35 % on the same decks).
+     - Attempt 13 not landed; attempt 9 is the design (section 9).
+   * - D2
+     - Start from rest at slow: the aux driver fires on a falling plate,
+       so AB1 rises with PB1 at 0.69 V and its node 0.79 V below VIN
+       (boost margin -0.768 V), and 7.07 % backward charge in the first
+       cycle (25.2 % on the reviewer's deck).
+     - blocks the design
+     - Gate the aux driver on its plate driver's latched rise.
+     - Attempt 13 not landed. Attempt 9's sizes read 0.78 % and
+       +1.06 V on the reviewer's deck.
+   * - D3
+     - The 100 um strong rise lightens node GS, whose fall kicks the
+       rise time-out node TR to -0.37 to -0.44 V through MP3C: 4.024 V
+       across MPTI (start-up deck, fast), 4.004 V on the stage bench at
+       ss, 0 C, VDDH 3.6 V.
+     - breaks a row
+     - Swap MP3C and MP3B so that the TR-gated device sits at VDDH
+       (3.902 V on the reviewer's deck).
+     - Attempt 13 not landed; attempt 9's sizes read 3.902 V.
+   * - D4
+     - ff, 70 C, VDDH 3.0 V on the stage bench: boost margin -0.085 V
+       (1 mA) and -0.100 V (0.1 mA); on a deck that runs every period
+       -0.17 to -0.23 V, and -0.11 V in stage 1 with attempt 9's sizes.
+     - breaks a row at a crossing
+     - An aux trip that follows VDDH, or a release sensed at the node.
+     - Open for attempt 9 too (section 9 and the corner crossings of
+       the project's results).
+   * - D5
+     - Start-up deck at fast: VNEG cycles between -5.74 and -5.93 V from
+       1.1 to 1.9 us and never settles in the band; at slow the deck
+       holds no whole PFM period between 1.0 and 1.4 us, so the start-up
+       rows cannot be read.
+     - breaks rows
+     - None found.
+     - Attempt 13 not landed; attempt 9's sizes settled at 1.73 us.
+   * - D6
+     - Regulation deck at fast and 1 mA: one whole PFM period in 0.5 us,
+       so no figure; 270 mV of ripple read by hand.
+     - breaks rows
+     - None suggested.
+     - Attempt 13 not landed.
+   * - D7
+     - Stage bench at ss, 0 C, VDDH 3.6 V: deliver_undershoot 0.653 V,
+       receive_overshoot 0.885 V.
+     - breaks a row at a crossing
+     - None tested.
+     - Attempt 13 not landed.
+   * - D8
+     - n+ junctions 0.52 V forward on the stage bench at fast and 0.80
+       to 0.83 V in a start (clamp body against its gate, StrongARM
+       node), with attempt 9's sizes as well.
+     - breaks the project junction rows
+     - None from the clocking.
+     - Junction rows pending.
+
+9. Review of attempt 9 of the stage sequencing
+==============================================
+
+Attempt 9 (design failures, note 3.9) is the edge ordering of sections 2
+and 3 of "drawdownpump pump stage sequencing". Once the stage bench gated
+its clock by a trip at -6.0 V (C4), it met every stage row that the first
+cut meets, and the stress rows as well. It was reviewed before it landed
+by a reviewer given only the specification and sections 1 to 3 of that
+description, who ran the stage, start-up and regulation benches at the
+corners and at the VDDH crossings, and a copy of the stage bench that
+disables the pump for 6 us and enables it again. No finding blocks the
+change against the first cut, so it landed. E1 is a fault of the
+disabled state that the first cut shares, and E2 and E3 add to the
+junction rows that were already missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - E1
+     - EN low for 6 us at 1 mA, then high again: VNEG decays into the
+       load (2.4 us) while the 2 MOhm bleeders hold X2 (about 56 us), so
+       VNEG sits 3.8 V above X2 at re-enable and the first cycle puts
+       4.94 V across MN1 of stage 3 at tt (4.65 V at fast).
+     - breaks a row
+     - Keep each stage's output from rising above its input while
+       disabled (a reverse clamp per stage, or switches that empty X1 and
+       X2 while EN is low), and a re-enable case on the start-up bench.
+     - Not fixed. Pending (disabled-state). The start-up deck starts
+       from rest and does not cover it.
+   * - E2
+     - First fall of an aux plate after a start from rest: G2 is taken
+       about 1.8 V below N2 and the clamp's p-well BC2 lags, 0.72 V of
+       forward bias at fast and 0.79 V at tt with VDDH 3.6 V, hidden at
+       fast behind the StrongARM's 0.81 V.
+     - breaks the project junction rows
+     - Rest with the aux plates low until the first CKG, or stronger
+       clamp body switches.
+     - Junction rows pending.
+   * - E3
+     - A falling plate in regulation: the 15 um weak pull-down does not
+       slow a plate whose node floats, so the clamp body of stage 1 lags
+       its node, 0.55 V at fast and 0.1 mA (stage and regulation
+       benches) and 0.69 V at ss, 0 C, VDDH 3.6 V.
+     - breaks the project junction rows
+     - Start the fall after the other plate, or stronger clamp body
+       switches.
+     - Junction rows pending.
+   * - E4
+     - Node excursions on the stage bench: 0.82 / 0.63 V at fast and
+       0.1 mA, 1.08 / 0.85 V at ss, 0 C, VDDH 3.6 V.
+     - breaks the excursion rows
+     - None from these runs.
+     - Rows receive_overshoot and deliver_undershoot pending.
+   * - E5
+     - The strong-rise NAND's inner node NS floats at -0.35 V through the
+       low phase: 3.957 V from GS to NS at ss, 0 C, VDDH 3.6 V, and 3.90
+       to 3.94 V at the corners.
+     - degrades a margin
+     - The X2 device at the ground end of the stack, or a MOS capacitor
+       on NS.
+     - Open; stress rows met at every corner in CI.
+   * - E6
+     - ff, 70 C, VDDH 3.0 V: the aux trip is a fixed fraction of VDDH, so
+       the boost arrives as the node reaches VIN: +0.032 V of boost
+       margin in stage 1.
+     - degrades a margin
+     - A trip referenced to the node's step.
+     - Met at the crossing; see the corner crossings in the project's
+       results.

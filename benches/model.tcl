@@ -48,7 +48,11 @@ if {[catch {
     set third [dict get $windows vneg_window3]
     set change1 [expr {$second - $first}]
     set change2 [expr {$third - $second}]
-    if {abs($change1) < 1e-4 && abs($change2) < 1e-4} {
+    # Means that move by less than 1 mV a window (0.013 % of VNEG) count as
+    # settled. A run that starts at its final level drifts by about 0.1 mV a
+    # window with no single time constant (-7.92305, -7.92316 and
+    # -7.92329 V at tt, 2026-12-21), which the extrapolation cannot fit.
+    if {abs($change1) < 1e-3 && abs($change2) < 1e-3} {
         set transistor_vneg $third
     } else {
         set ratio [expr {$change2 / $change1}]

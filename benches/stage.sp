@@ -186,7 +186,9 @@ end
 * ----------------------------------------------------------------------------
 
 * Branch 1 is boosted while CLK is high, branch 2 while it is low. Every
-* running period of the window is read.
+* running period of the window is read. A gate that never passes VIN +
+* 0.7 V in its half period leaves its switch off, so the margin is then how
+* far the gate stayed below that level, which is negative.
 let boost_node_margin_v = 1e9
 foreach stage 1 2 3
   foreach side 1 2
@@ -198,15 +200,26 @@ foreach stage 1 2 3
         let start = 5e-9 + 25e-9 * period + 12.5e-9 * ($side - 1)
         let stop = start + 12.5e-9
         set name = s{$stage}b{$side}p$&period
-        meas tran boost_$name when lead=0 rise=1 from=$&start to=$&stop
-        meas tran margin_$name find node_above_input at=boost_$name
+        meas tran highest_$name max lead from=$&start to=$&stop
         let needed = needed + 1
         * An if line does not expand {$name}, so the name goes through a variable
-        set margin = margin_$name
-        if $margin < 1e9
-          let found = found + 1
-          if $margin < boost_node_margin_v
-            let boost_node_margin_v = $margin
+        set highest = highest_$name
+        if $highest > -1e9
+          if $highest < 0
+            let found = found + 1
+            if $highest < boost_node_margin_v
+              let boost_node_margin_v = $highest
+            end
+          else
+            meas tran boost_$name when lead=0 rise=1 from=$&start to=$&stop
+            meas tran margin_$name find node_above_input at=boost_$name
+            set margin = margin_$name
+            if $margin < 1e9
+              let found = found + 1
+              if $margin < boost_node_margin_v
+                let boost_node_margin_v = $margin
+              end
+            end
           end
         end
       end

@@ -147,7 +147,8 @@ before EN rises (section 9).
 Every row of the specification is listed below at each corner. Where a
 row is judged at two loads the cell gives 1 mA / 0.1 mA, and a row over
 mismatch gives the range of its 20 samples. "CI" is the run of ``signoff
-run`` on a clean clone of commit bb67958 on 2026-12-21. The top-level decks and the stage bench simulate the
+run`` on a clean clone of commit 8462390 on 2026-12-21. The top-level
+decks and the stage bench simulate the
 drawn pump stage from its extraction and every other block from its
 schematic; the regulator benches are schematic; the model figures are the
 real-number model with parameters from block benches of the same run.
@@ -164,97 +165,97 @@ real-number model with parameters from block benches of the same run.
      - Run and netlist
    * - function_typical
      - within +-3 %
-     - -0.7759 %
+     - -0.3052 %
      - 
      - 
      - CI, startup, extracted stage
    * - function_corners
      - within +-3 %
-     - -0.7759 %
-     - -0.6741 %
-     - -1.149 %
+     - -0.3052 %
+     - -0.5182 %
+     - 0.3106 %
      - CI, startup, extracted stage
    * - vneg_error
      - within +-3 %
-     - -1.215 / 0.2064 %
-     - -1.59 / -0.3109 %
-     - -0.8298 / 0.7634 %
+     - -0.7736 / 0.141 %
+     - -1.224 / -0.3485 %
+     - -0.8601 / 0.7297 %
      - CI, regulation, extracted stage
    * - ripple
      - at most 300 mV
-     - 165 mV
-     - 152.4 mV
-     - 209.8 mV
+     - 203.1 mV
+     - 159.6 mV
+     - 163.5 mV
      - CI, regulation, extracted stage
    * - backward_charge
      - at most 2 %
-     - 0.6299 / 0.65 %
-     - 0.8995 / 0.9271 %
-     - 0.4937 / 0.5123 %
+     - 0.7724 / 0.7841 %
+     - 1.064 / 1.081 %
+     - 0.6298 / 0.6471 %
      - CI, regulation, extracted stage
    * - startup
      - at most 10 us
-     - 0.789 us
-     - 1.076 us
-     - 1.773 us
+     - 0.8258 us
+     - 1.105 us
+     - 1.726 us
      - CI, startup, extracted stage
    * - stress_startup
      - at most 4.0 V
-     - 5.265 V
-     - 4.746 V
-     - 5.702 V
+     - 3.638 V
+     - 3.397 V
+     - 3.902 V
      - CI, startup, extracted stage
    * - stress_steady
      - at most 4.0 V
-     - 4.008 / 4.008 V
-     - 3.598 / 3.598 V
-     - 4.501 / 4.475 V
+     - 3.623 / 3.636 V
+     - 3.34 / 3.349 V
+     - 3.903 / 3.897 V
      - CI, regulation, extracted stage
    * - dnw_startup
      - at most 0 V
-     - -1.772 V
-     - -1.719 V
-     - -1.782 V
+     - -2.051 V
+     - -1.969 V
+     - -2.112 V
      - CI, startup, extracted stage
    * - dnw_steady
      - at most 0 V
-     - -2.785 / -2.794 V
-     - -2.674 / -2.678 V
-     - -2.85 / -2.863 V
+     - -2.782 / -2.794 V
+     - -2.611 / -2.622 V
+     - -2.954 / -2.962 V
      - CI, regulation, extracted stage
    * - efficiency
      - at least 30 %
-     - 35.75 %
-     - 34.58 %
-     - 34.59 %
+     - 32.73 %
+     - 31.67 %
+     - 32.73 %
      - CI, regulation, extracted stage
    * - efficiency_typical
      - at least 45 % (stretch)
-     - 35.75 %
+     - 32.73 %
      - 
      - 
      - CI, regulation, extracted stage
    * - idle_current
      - at most 150 uA
-     - 47.75 uA
+     - 87.51 uA
      - 
      - 
      - CI, noload, extracted stage
    * - model_agreement
      - at most 2 %
-     - 0.2399 %
-     - 0.4948 %
-     - 0.05336 %
+     - 0.2368 %
+     - 0.1574 %
+     - 0.0458 %
      - CI, model bench, model and extracted stage
    * - trim
      - within +-1 %, every sample
-     - -0.8265 to 0.7319 %
+     - -0.7166 to 0.8265 %
      - 
      - 
      - CI, trim bench, model
    * - untrimmed
      - within +-4 % (stretch)
-     - -0.6004 to 2.353 %
+     - -0.7166 to 2.331 %
      - 
      - 
      - CI, trim bench, model
@@ -290,13 +291,14 @@ real-number model with parameters from block benches of the same run.
      - CI, flow bench, routed
 
 The project adds rows of its own, with the same runs: the largest forward
-bias of any NMOS n+ junction (0.80 to 0.84 V against 0.5 V, missed), the
-stage bench's node excursions and stress (missed) and boost timing (met),
-the DEC set-up margin to CLK (2.71 ns at slow against 0.4 ns), the
+bias of any NMOS n+ junction (0.73 to 0.83 V against 0.5 V, missed), the
+stage bench's node excursions (missed), stress (met, 3.90 V at fast) and
+boost timing (met), the DEC set-up margin to CLK (1.68 ns at slow against
+0.4 ns), the
 comparator's offset (at most 0.58 mV), the trim span at every corner and
 over mismatch (at least -8.34 % and +9.35 %), the VREF detector's trip
 (0.573 to 0.617 V) and the model's regulated error at code 15 (at most
-1.44 %). The project's table of results lists them all.
+1.43 %). The project's table of results lists them all.
 
 6. Typical curves
 =================
@@ -349,7 +351,8 @@ steps:
    31. The target of -0.54 % at 1 mA is half the model's spread between
    1 mA and 0.1 mA at tt, so that both ends of the load range land near
    the middle of the band, and 0.72 % is the change of VNEG for one code
-   (model bench, tt).
+   (model bench, tt, with the first-cut clocking; with the edge ordering
+   the spread reads 0.92 %, and the target was kept).
 3. Apply the code and measure again. If the error is more than half a
    code (0.36 %) from -0.54 %, measure the neighbouring code towards the
    target once and keep whichever of the two lands nearer. Store the code.
@@ -384,6 +387,8 @@ The rules below must be kept by the system around the IP.
      - Asynchronous and synchronised by two registers, so the first pump
        cycle starts two to three CLK periods after EN rises. EN falling
        stops the pump after the running cycle and clears READY at once.
+       EN should stay low for at least 200 us before it rises again
+       (section 10, re-enable).
    * - READY
      - Rises at the first skip after 32 running cycles. After a start
        from 0 V this is the end of the first burst at 1 mA. At 0.1 mA,
@@ -402,35 +407,33 @@ The limits below are not met by this version of the IP, or are met only
 in part. Each stands in the project's list of open items with its best
 figure.
 
-- **Device stress.** The pump's own devices see more than the 4.0 V
-  allowed between any two MOS terminals: 5.70 V at start-up and 4.50 V
-  in steady state at fast (CI). A rising plate lifts its node past VIN
-  before the aux boost arrives. Thirteen recorded attempts at ordering
-  each stage's edges have not landed. Attempt 9 met both stress rows but
-  misses the stage bench's node excursions, and attempt 13, which misses
-  only one excursion row on the stage bench, read 4.02 V from rest
-  (design failures, notes 3.7, 3.9 and 3.10). No soft start is
-  designed.
+- **Re-enable.** EN low for a few microseconds at 1 mA and then high
+  again puts up to 4.94 V across an output switch of stage 3 in the first
+  cycle (design review E1), because VNEG decays into the load while the
+  bleeders hold X2. Until a reverse clamp is designed, EN should stay low
+  for at least 200 us before it rises again, about four time constants of
+  the bleeders, so that the pump restarts from rest. That figure comes from
+  the time constant and was not simulated. No soft start is designed.
 - **Junction forward bias.** The project's limit of 0.5 V on any NMOS n+
-  junction is missed by about 0.3 V, at the comparator's reset nodes, at
-  body switches during fast edges and at the aux drivers' outputs.
-- **Node excursions in a stage.** A receiving node rises up to 2.17 V
-  above VIN and a delivering node falls up to 1.26 V below VOUT (stage
+  junction is missed by about 0.3 V, at the comparator's reset nodes and
+  at the clamp body switches during fast plate edges.
+- **Node excursions in a stage.** A receiving node rises up to 0.86 V
+  above VIN and a delivering node falls up to 0.66 V below VOUT (stage
   bench, fast), against 0.5 V aimed at.
-- **Efficiency.** 35 % at 1 mA, against the stretch goal of 45 %.
+- **Efficiency.** 33 % at 1 mA, against the stretch goal of 45 %.
 - **Start-up figure at fast.** The regulated mean wanders by about 1.5 %
   at fast, so the one-period average of VNEG keeps returning into the
   2 % band, and the start-up time there is the last return before the
   deck's stop.
 - **Load steps.** In the model, a step from 1 mA to 0.1 mA at fast
-  overshoots VNEG to 3.12 % beyond -6.0 V before the loop skips.
+  overshoots VNEG to 3.09 % beyond -6.0 V before the loop skips.
 - **READY and VREF.** A VREF that sags but stays above the detector's
   trip (about 0.6 V) moves VNEG with it without clearing READY.
 - **Junction model.** The extracted stage brings back the junction areas
   of the main switches that the schematic models with vertical NPNs, so
   each n+ junction of the drawn stage is counted twice in simulation.
 - **Model fidelity.** The model's unregulated VNEG agrees with the
-  transistors within 0.5 %, but its regulated mean differs from the
-  transistor runs by up to 1.1 % of VNEG at 1 mA (fast), and the trim
+  transistors within 0.24 %, but its regulated mean differs from the
+  transistor runs by up to 1.0 % of VNEG at 1 mA (fast), and the trim
   figures come from the model.
 

@@ -185,8 +185,8 @@ Fix
     3.94 V to 4.09 V. The remaining candidate is body switches driven from
     signals that lead the node, such as the boosted gates.
 
-3.2 Start-up stress above 4.0 V (open)
---------------------------------------
+3.2 Start-up stress above 4.0 V
+-------------------------------
 
 Symptom
     In a first-cut pump bench with ideal plate sources (not kept), at tt,
@@ -205,7 +205,9 @@ Fix
     ordering of note 3.7 brought the stress to 3.80 V at tt but stalled
     stage 3 in a start at fast. The interlock of note 3.9 meets the row at
     every corner without a soft start (3.90 V at fast), and it is the
-    design's clocking from 2026-12-21 on (design review, section 8).
+    design's clocking from 2026-12-21 on (design review, section 9). The
+    CI run of that day read 3.64, 3.40 and 3.90 V from rest at tt, slow
+    and fast (start-up deck, extracted stage).
 
 3.3 The input switch's gate lagged a falling plate
 --------------------------------------------------
@@ -226,8 +228,8 @@ Fix
     tt, 0.51 V at slow and 0.63 V at fast (stage bench), and the regulation
     deck at tt reads 0.51 % at 1 mA and 0.62 % at 0.1 mA (50 ps step).
 
-3.4 Steady stress above 4.0 V at light load (open)
---------------------------------------------------
+3.4 Steady stress above 4.0 V at light load
+-------------------------------------------
 
 Symptom
     The regulation deck reads 4.14 V at tt and 4.62 V at fast from gate to
@@ -249,7 +251,8 @@ Fix
     state (regulation deck, extracted stage, 3.60 V at tt and 1 mA,
     3.89 V at fast and 0.1 mA, 2026-12-21) but stalled stage 3 in a start
     at fast. Its attempt 9 (note 3.9) is the design's clocking from
-    2026-12-21 on.
+    2026-12-21 on, and the CI run of that day read 3.64, 3.35 and 3.90 V
+    at tt, slow and fast (regulation deck, extracted stage).
 
 3.5 A precharged deck read its own start as stress
 --------------------------------------------------
@@ -284,8 +287,8 @@ Fix
     -1.87 V and VNEG of -5.41 V in 400 ns, against -0.36 V and -4.68 V
     before.
 
-3.7 Edge ordering within each stage (three attempts, not kept)
---------------------------------------------------------------
+3.7 Edge ordering within each stage (attempts 1 to 3)
+-----------------------------------------------------
 
 Symptom
     The stage bench (four periods running and three skipped, 1 mA and
@@ -725,6 +728,47 @@ Fix
     at half VDDL for a period. The trip has no band now, and a CKG sample
     more than 10 % of VDDL away from both levels counts as a missing
     measure.
+
+5.11 The start-up deck at slow held no PFM period in its windows
+----------------------------------------------------------------
+
+Symptom
+    With the edge ordering in the design, the start-up deck at slow
+    printed no figure: "the window before it holds no whole PFM period
+    between 1e-06 and 1.4e-06 s" (CI run of 2026-12-21, commit 2d56ab8).
+Cause
+    The pump runs every period until 1.21 us at slow, and the next
+    firings after a skip come at 1.28 and 1.41 us, so the window before
+    the final one (1.0 to 1.4 us) held no whole period.
+Fix
+    Final windows of 350 ns. On the same waveform they read 1.105 us and
+    -0.52 %, and the tt and fast waveforms read the same figures with
+    350 and 400 ns.
+
+5.12 Planted faults that left the benches without a figure
+----------------------------------------------------------
+
+Symptom
+    Two planted faults were not caught in the CI run of 2026-12-21 on
+    commit 2d56ab8. The aux driver of stage 3 released by the wrong plate
+    left the stage bench without a figure in all six runs, and signoff
+    counts a run with no value as no catch. With the divider fault, the
+    model bench at tt stopped with "the open-loop run does not settle as
+    one exponential" (window means -7.92305, -7.92316 and -7.92329 V).
+Cause
+    With the wrong plate the boosted gate of stage 3 never reached VIN +
+    0.7 V in its half period, so the boost measure found no crossing and
+    the bench printed nothing. The open-loop run of the model bench
+    started at its final level and drifted by about 0.1 mV a window, just
+    above the 0.1 mV that counted as settled, which no single exponential
+    fits.
+Fix
+    The stage bench reads a boost that never reaches VIN + 0.7 V in a
+    running half period as the gate's shortfall below that level, a
+    negative margin (-0.95 to -1.28 V with the fault at tt, slow and
+    fast; the design's figures are unchanged). The model bench counts
+    window means that move by less than 1 mV as settled, and the divider
+    fault then read 16.8 to 18.5 % at the three corners.
 
 6. Layout
 =========

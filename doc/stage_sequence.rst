@@ -246,7 +246,9 @@ everywhere, by 0.26 to 1.67 V.
 
 Attempt 9, described in sections 2 and 3, is the design's clocking from
 2026-12-21 on. It was reviewed before it landed (design review, section
-8). The interlock removes the stall of design review C1, and a start from
+9), and the CI run of that day on commit 8462390 read 3.64, 3.40 and
+3.90 V of stress from rest and at most 3.90 V in regulation at tt, slow
+and fast (project results, section 3.1). The interlock removes the stall of design review C1, and a start from
 rest meets the start-up stress of 4.0 V at every corner, and at tt with
 VDDH 3.6 V, without a soft start. On the stage bench with its trip at
 -6.0 V it meets stress_stage, gate_lead and boost_margin, but it misses

@@ -68,7 +68,7 @@ The top-level ports are listed below.
 
 All figures below come from one CI run on a clean clone (`.ci/run`, which
 runs `signoff run` on signoff/pump_stage.toml and signoff/drawdownpump.toml)
-on 2026-12-21, commit bb67958, whose verdicts were SIGNOFF PASS for
+on 2026-12-21, commit 8462390, whose verdicts were SIGNOFF PASS for
 pump_stage and SIGNOFF OPEN for drawdownpump. The top-level decks
 (startup, regulation, noload, timing) and the stage bench simulate the
 extracted pump stage with every other block from its schematic; signoff's
@@ -85,58 +85,55 @@ the worst figure of each row at each corner.
 
 | Row | Limit | tt | slow | fast | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | within +-3 % | -0.78 % |  |  | CI, startup | extracted stage | met |
-| function_corners | within +-3 % | -0.78 % | -0.67 % | -1.15 % | CI, startup | extracted stage | met |
-| vneg_error | within +-3 % | -1.22 % / 0.21 % | -1.59 % / -0.31 % | -0.83 % / 0.76 % | CI, regulation | extracted stage | met |
-| ripple | at most 300 mV | 165 mV | 152 mV | 210 mV | CI, regulation | extracted stage | met |
-| backward_charge | at most 2 % | 0.63 % / 0.65 % | 0.90 % / 0.93 % | 0.49 % / 0.51 % | CI, regulation | extracted stage | met |
-| startup | at most 10 us | 0.79 us | 1.08 us | 1.77 us | CI, startup | extracted stage | met |
-| stress_startup | at most 4.0 V | 5.26 V | 4.75 V | 5.70 V | CI, startup | extracted stage | missed |
-| stress_steady | at most 4.0 V | 4.01 V / 4.01 V | 3.60 V / 3.60 V | 4.50 V / 4.47 V | CI, regulation | extracted stage | missed |
-| dnw_startup | at most 0 V | -1.77 V | -1.72 V | -1.78 V | CI, startup | extracted stage | met |
-| dnw_steady | at most 0 V | -2.79 V / -2.79 V | -2.67 V / -2.68 V | -2.85 V / -2.86 V | CI, regulation | extracted stage | met |
-| efficiency | at least 30 % | 35.75 % | 34.58 % | 34.59 % | CI, regulation | extracted stage | met |
-| efficiency_typical | at least 45 % (stretch) | 35.75 % |  |  | CI, regulation | extracted stage | missed (stretch) |
-| idle_current | at most 150 uA | 47.7 uA |  |  | CI, noload | extracted stage | met |
-| model_agreement | at most 2 % | 0.24 % | 0.49 % | 0.05 % | CI, model | model against extracted stage | met |
-| trim | within +-1 % every sample | -0.83 to 0.73 % (20 samples) |  |  | CI, trim | model, regulator schematic | met |
-| untrimmed | within +-4 % (stretch) | -0.60 to 2.35 % (20 samples) |  |  | CI, trim | model, regulator schematic | met (stretch) |
-| logic_bench | 0 | 0  |  |  | CI, logic | RTL and synthesised netlist | met |
-| logic_reset | 0 | 0  |  |  | CI, logic | synthesised netlist | met |
-| flow_violations | 0 | 0  |  |  | CI, flow | routed pump_ctrl | met |
+| function_typical | within +-3 % | -0.31 % |  |  | CI, startup | extracted stage | met |
+| function_corners | within +-3 % | -0.31 % | -0.52 % | 0.31 % | CI, startup | extracted stage | met |
+| vneg_error | within +-3 % | -0.77 % / 0.14 % | -1.22 % / -0.35 % | -0.86 % / 0.73 % | CI, regulation | extracted stage | met |
+| ripple | at most 300 mV | 203 mV | 160 mV | 164 mV | CI, regulation | extracted stage | met |
+| backward_charge | at most 2 % | 0.77 % / 0.78 % | 1.06 % / 1.08 % | 0.63 % / 0.65 % | CI, regulation | extracted stage | met |
+| startup | at most 10 us | 0.83 us | 1.10 us | 1.73 us | CI, startup | extracted stage | met |
+| stress_startup | at most 4.0 V | 3.64 V | 3.40 V | 3.90 V | CI, startup | extracted stage | met |
+| stress_steady | at most 4.0 V | 3.62 V / 3.64 V | 3.34 V / 3.35 V | 3.90 V / 3.90 V | CI, regulation | extracted stage | met |
+| dnw_startup | at most 0 V | -2.05 V | -1.97 V | -2.11 V | CI, startup | extracted stage | met |
+| dnw_steady | at most 0 V | -2.78 V / -2.79 V | -2.61 V / -2.62 V | -2.95 V / -2.96 V | CI, regulation | extracted stage | met |
+| efficiency | at least 30 % | 32.73 % | 31.67 % | 32.73 % | CI, regulation | extracted stage | met |
+| efficiency_typical | at least 45 % (stretch) | 32.73 % |  |  | CI, regulation | extracted stage | missed (stretch) |
+| idle_current | at most 150 uA | 87.5 uA |  |  | CI, noload | extracted stage | met |
+| model_agreement | at most 2 % | 0.24 % | 0.16 % | 0.05 % | CI, model | model against extracted stage | met |
+| trim | within +-1 % every sample | -0.72 to 0.83 % (20 samples) |  |  | CI, trim | model, regulator schematic | met |
+| untrimmed | within +-4 % (stretch) | -0.72 to 2.33 % (20 samples) |  |  | CI, trim | model, regulator schematic | met (stretch) |
+| logic_bench | 0 | 0 |  |  | CI, logic | RTL and synthesised netlist | met |
+| logic_reset | 0 | 0 |  |  | CI, logic | synthesised netlist | met |
+| flow_violations | 0 | 0 |  |  | CI, flow | routed pump_ctrl | met |
 | flow_slack_slow | at least 0 ns | 0.688 ns |  |  | CI, flow | routed pump_ctrl | met |
 | flow_slack_fast | at least 0 ns | 0.205 ns |  |  | CI, flow | routed pump_ctrl | met |
-| junction_forward_startup | at most 0.5 V | 0.80 V | 0.84 V | 0.81 V | CI, startup | extracted stage | missed |
-| junction_forward_steady | at most 0.5 V | 0.81 V / 0.81 V | 0.81 V / 0.81 V | 0.80 V / 0.81 V | CI, regulation | extracted stage | missed |
-| gate_lead | at most 0.7 V | 0.57 V / 0.57 V | 0.50 V / 0.50 V | 0.64 V / 0.64 V | CI, stage | extracted stage | met |
-| boost_margin | at least 0 V | 0.99 V / 0.75 V | 0.80 V / 0.58 V | 1.15 V / 0.95 V | CI, stage | extracted stage | met |
-| stress_stage | at most 4.0 V | 4.01 V / 4.01 V | 3.63 V / 3.63 V | 4.39 V / 4.39 V | CI, stage | extracted stage | missed |
-| receive_overshoot | at most 0.5 V | 1.64 V / 1.47 V | 1.35 V / 1.09 V | 1.95 V / 1.84 V | CI, stage | extracted stage | missed |
-| deliver_undershoot | at most 0.5 V | 1.02 V / 0.86 V | 0.87 V / 0.63 V | 1.15 V / 1.03 V | CI, stage | extracted stage | missed |
-| dec_setup_margin | at least 0.4 ns | 5.10 ns | 2.71 ns | 6.12 ns | CI, timing | extracted stage | met |
+| junction_forward_startup | at most 0.5 V | 0.79 V | 0.83 V | 0.81 V | CI, startup | extracted stage | missed |
+| junction_forward_steady | at most 0.5 V | 0.81 V / 0.79 V | 0.77 V / 0.73 V | 0.78 V / 0.81 V | CI, regulation | extracted stage | missed |
+| gate_lead | at most 0.7 V | 0.24 V / 0.24 V | 0.22 V / 0.22 V | 0.27 V / 0.27 V | CI, stage | extracted stage | met |
+| boost_margin | at least 0 V | 0.29 V / 0.30 V | 0.14 V / 0.14 V | 0.46 V / 0.46 V | CI, stage | extracted stage | met |
+| stress_stage | at most 4.0 V | 3.63 V / 3.63 V | 3.35 V / 3.35 V | 3.90 V / 3.90 V | CI, stage | extracted stage | met |
+| receive_overshoot | at most 0.5 V | 0.77 V / 0.74 V | 0.72 V / 0.67 V | 0.86 V / 0.82 V | CI, stage | extracted stage | missed |
+| deliver_undershoot | at most 0.5 V | 0.65 V / 0.61 V | 0.60 V / 0.54 V | 0.66 V / 0.63 V | CI, stage | extracted stage | missed |
+| dec_setup_margin | at least 0.4 ns | 3.91 ns | 1.68 ns | 4.91 ns | CI, timing | extracted stage | met |
 | comparator_offset | within +-2.9 mV | 0.25 mV | 0.13 mV | 0.58 mV | CI, comparator | schematic | met |
 | divider_span_low | at most -8 % | -9.43 % | -9.63 % | -9.26 % | CI, divider | schematic | met |
 | divider_span_high | at least 8 % | 10.25 % | 10.28 % | 10.23 % | CI, divider | schematic | met |
 | regulator_span_low | at most -8 % every sample | -10.14 to -8.34 % (20 samples) |  |  | CI, trim | schematic | met |
 | regulator_span_high | at least 8 % every sample | 9.35 to 11.69 % (20 samples) |  |  | CI, trim | schematic | met |
-| model_regulation | within +-3 % | 0.51 % | -1.44 % | 1.18 % | CI, model | model | met |
+| model_regulation | within +-3 % | 0.49 % | -1.43 % | 1.16 % | CI, model | model | met |
 | vref_detect_threshold | 0.3 to 0.9 V | 0.608 V | 0.573 V | 0.617 V | CI, vref_detect | schematic | met |
 | pumped (pump_stage.toml) | at least 75 % | 83.17 % | 81.96 % | 84.07 % | CI, pump_stage | extracted stage | met |
 
-The stress, junction and excursion rows share one cause. A rising plate
-lifts its pumping node past VIN by the swing less the stage step before the
-aux boost turns the input switch on (design review R13). The edge ordering
-that met the stress rows did not land (section 3.3, design failures notes
-3.7 and 3.9). The junction rows also read the aux drivers' outputs and the
-StrongARM's reset nodes below ground (notes 3.1 and 4.10). At fast the
-regulated mean wanders by about 1.5 %, so the one-period average leaves
-the 2 % band until late in the run; the startup row still holds (note
-5.8). The idle current rose from 40.3 uA in the previous CI run to
-47.7 uA. The quiet current rose by 1.3 uA, about what the controller's
-three new registers (reference synchroniser and loss flag) draw at
-40 MHz, and the deck's single firing ended 46 mV less deep for 6 % more
-charge, which shortens the PFM period that the estimate assumes (14.2 to
-12.3 us). The deck's figure rests on one firing.
+The stress rows are met at every corner since the edge ordering of
+section 3.3 replaced the first-cut clocking, which read 5.70 V from rest
+and 4.50 V in regulation at fast (CI run of commit bb67958). The ordering
+costs efficiency (32.7 % at tt against 35.8 %) and idle current (87.5 uA
+against 47.7 uA); the split of the extra supply charge between its
+drivers, latches and time-outs was not measured. The excursion rows are still missed by 0.04 to 0.36 V (design
+failures, note 3.10), and the junction rows read the StrongARM's reset
+nodes below ground (note 4.10) and the clamp body switches during fast
+plate edges (design review E2 and E3). The start-up figure at fast is the
+last return of the one-period average into the 2 % band before the
+deck's stop (note 5.8).
 
 ### 3.2 Trim code
 
@@ -326,48 +323,49 @@ parameters and the agreement (CI run of section 3.1, extracted stage).
 
 | Corner | Step (stage 3) | Output resistance | VDDH per cycle | Offset at tap | Model VNEG, 1 mA open loop | Transistors | Agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 3.030 V | 380.6 Ohm | 157.7 pC + 0.907 of pumped | +0.15 mV | -7.924 V | -7.943 V | 0.24 % |
-| slow | 2.743 V | 432.0 Ohm | 131.4 pC + 0.900 | +3.96 mV | -6.904 V | -6.938 V | 0.49 % |
-| fast | 3.315 V | 342.2 Ohm | 190.4 pC + 0.912 | -0.05 mV | -8.897 V | -8.902 V | 0.05 % |
+| tt | 3.047 V | 391.7 Ohm | 184.1 pC + 0.899 of pumped | +0.15 mV | -7.942 V | -7.924 V | 0.24 % |
+| slow | 2.766 V | 460.0 Ohm | 148.5 pC + 0.889 | +3.96 mV | -6.890 V | -6.879 V | 0.16 % |
+| fast | 3.335 V | 352.1 Ohm | 227.5 pC + 0.900 | -0.05 mV | -8.928 V | -8.924 V | 0.05 % |
 
 The model's regulated figures at code 15 sit beside the transistors' in
 the next table (model: model bench; transistors: regulation deck in CI,
-section 3.1). The model's mean error agrees within 1.1 % of VNEG and its
-ripple within 41 mV. The row model_regulation holds the model's mean
+section 3.1). The model's mean error agrees within 1.0 % of VNEG and its
+ripple within 62 mV. The row model_regulation holds the model's mean
 within the specification's 3 % at every corner, and it is the row that
 the planted divider fault moves.
 
 | Corner | Model error, 1 mA / 0.1 mA | Transistors | Model ripple, 1 mA | Transistors | Model efficiency, 1 mA | Transistors |
 |---|---|---|---|---|---|---|
-| tt | -0.48 % / +0.51 % | -1.22 % / +0.21 % | 171 mV | 165 mV | 35.4 % | 35.8 % |
-| slow | -1.44 % / -0.46 % | -1.59 % / -0.31 % | 111 mV | 152 mV | 34.3 % | 34.6 % |
-| fast | +0.25 % / +1.18 % | -0.83 % / +0.76 % | 241 mV | 210 mV | 34.9 % | 34.6 % |
+| tt | -0.43 % / +0.49 % | -0.77 % / +0.14 % | 159 mV | 203 mV | 32.9 % | 32.7 % |
+| slow | -1.43 % / -0.46 % | -1.22 % / -0.35 % | 108 mV | 160 mV | 31.8 % | 31.7 % |
+| fast | +0.13 % / +1.16 % | -0.86 % / +0.73 % | 226 mV | 164 mV | 32.3 % | 32.7 % |
 
 The trim bench (`benches/trim.tcl`, 20 fixed-seed mismatch samples at tt
 in CI) runs the same block benches for each sample, with that sample's
 mismatch, and applies the production procedure of the datasheet (section
 8) to the model: VNEG at code 16 and 1 mA, a code from the error and a
 step of 0.72 %, a check of the code and of one neighbour. Over the 20
-samples of the CI run the shipped code read -0.60 to +2.35 % over both
+samples of the CI run the shipped code read -0.72 to +2.33 % over both
 loads (row untrimmed, stretch, met), the procedure chose codes 13 to 16,
-and the trimmed error was -0.83 to +0.73 % over both loads (row trim,
+and the trimmed error was -0.72 to +0.83 % over both loads (row trim,
 met). The same runs give the span rows: the decision at code 0 lay
 between -10.14 and -8.34 % and at code 31 between +9.34 and +11.69 %.
 
 `make sweeps` runs the model over load at every corner, outside CI
-(2026-12-21, code 15). VNEG and efficiency against load are below; the
+(2026-12-21, code 15, commit 8462390). VNEG and efficiency against load are below; the
 load steps switch 60 kOhm to 6 kOhm and back, 4 us each.
 
 | Corner | Error 0.1 / 0.3 / 0.5 / 1 mA | Efficiency 0.1 / 0.3 / 1 mA | PFM period 0.1 / 1 mA | Load steps, VNEG range |
 |---|---|---|---|---|
-| tt | +0.51 / +0.32 / +0.09 / -0.48 % | 32.0 / 34.5 / 35.4 % | 0.60 / 0.067 us | -1.94 to +1.90 % |
-| slow | -0.46 / -0.65 / -0.88 / -1.45 % | 30.4 / 33.1 / 34.3 % | 0.38 / 0.058 us | -2.44 to +0.43 % |
-| fast | +1.19 / +1.00 / +0.78 / +0.26 % | 32.0 / 34.2 / 34.9 % | 0.84 / 0.092 us | -1.79 to +3.12 % (miss) |
+| tt | +0.49 / +0.25 / +0.07 / -0.43 % | 29.7 / 32.0 / 32.9 % | 0.59 / 0.067 us | -1.80 to +1.86 % |
+| slow | -0.46 / -0.68 / -0.84 / -1.43 % | 28.2 / 30.6 / 31.8 % | 0.37 / 0.063 us | -2.43 to +0.39 % |
+| fast | +1.16 / +0.84 / +0.74 / +0.13 % | 29.6 / 31.6 / 32.3 % | 0.83 / 0.092 us | -1.84 to +3.09 % (miss) |
 
 The load steps stay within 3 % of -6.0 V except at fast, where the step
-from 1 mA down to 0.1 mA overshoots to +3.12 % (VNEG -6.19 V) before the
+from 1 mA down to 0.1 mA overshoots to +3.09 % (VNEG -6.19 V) before the
 loop skips. That is a transient of the model; the specification's rows
-judge the mean.
+judge the mean. The sweeps were run with the edge ordering in the design
+(attempt 9), after the CI run of section 3.1.
 
 ### 3.8 Controller: testbench, reset test and flow
 
@@ -414,61 +412,60 @@ by 1.1 to 1.2 ns at slow; the flow's timing covers that path.
 
 ## 4. Simulation time
 
-The top level holds about 1,040 MOS (500 of them in the synthesised
-controller, whose 12 registers run from CLK), 36 NPNs, the divider and the
-extracted stage. Every deck runs one thread and saves only the vectors
-that its measurements read. KLU now runs this netlist but was no faster
-(design failures, note 1.1). Nearly every time step sits at the cap that
-the print step sets, so a top-level run costs the same per simulated
-microsecond whether the pump fires or idles.
+The top level holds 1,120 MOS (449 of them in the synthesised controller,
+whose 12 registers run from CLK), 36 NPNs, the divider and the extracted
+stage (count of the flattened regulation deck). Every deck runs one
+thread and saves only the vectors that its measurements read. KLU runs
+this netlist but was no faster (design failures, note 1.1). Nearly every
+time step sits at the cap that the print step sets.
 
-The decks were shortened on 2026-12-21. The light-load regulation deck
-starts from the state of a CI run 130 ns before a firing, boosted gates,
-p-wells and divider taps included, so its window starts at the first
-firing and needs two PFM periods after it. A period lasts 0.38 to 0.85 us
-and grows with VDDH, so the stop follows VDDH. At 1 mA the window starts
-at the first firing after the burst that follows enable. The shortened
-decks gave the figures of the earlier CI run within 0.06 % of VNEG in mean
-error, 9 mV of ripple, 0.2 % points of efficiency, 3 mV of stress, deep
-n-well and junction bias and 0.002 % points of backward charge, the same
-idle current and PFM period within 0.02 %, and the same set-up margin.
-The start-up deck stops at 1.8 us at tt and slow and keeps 2.0 us at fast,
-because its fast figure is the last return of the one-period average into
-the band before the stop (design failures, note 5.8). The model's stage
-bench uses one-period windows at 200 ps, and its regulator deck starts
-each code's secant from the previous code's trip.
+Top-level runs share the processor's caches and memory. The 1 mA
+regulation deck at tt took 178 s of CPU time with four runs on the
+machine and 295 s with nine (2026-12-21), and 8.0 minutes in the CI run
+of commit bb67958, which started eight at once. `signoff run` therefore
+starts at most four runs at once (`SIGNOFF_JOBS`). The light-load
+regulation deck runs at 100 ps at tt and slow, where it read the 50 ps
+figures within 0.001 % of VNEG, 1 mV of stress and 10 mV of junction bias
+in 53 % of the CPU time (tt, 2026-12-21); at fast, 100 ps moved the first
+firing from 0.12 to 0.68 us and the mean error from 0.76 to 1.94 %, so
+fast keeps 50 ps. The 1 mA deck keeps 50 ps for its ripple, which read
+150 mV at 100 ps against 165 mV (tt). The no-load deck runs at 100 ps
+with a quiet window of six clock periods, which read 47.80 uA and a PFM
+period of 12.30 us against 47.7 uA and 12.3 us at 50 ps with twelve
+periods (first-cut clocking, tt). The light-load regulation deck starts
+from the state of a CI run 130 ns before a firing, boosted gates, p-wells
+and divider taps included, so its window starts at the first firing and
+needs two PFM periods after it.
 
 The table below gives the wall time of each run in the CI run of section
-3.1, with the machine's 8 cores shared by up to 8 runs and nothing else
-running.
+3.1 (commit 8462390), from its run folder, with at most four runs at once
+and nothing else running.
 
 | Bench | Simulated | Step | tt | slow | fast |
 |---|---|---|---|---|---|
-| startup | 1.8 / 1.8 / 2.0 us | 100 ps | 23.2 min | 25.7 min | 23.6 min |
-| regulation, 1 mA | 0.5 us | 50 ps | 8.0 min | 8.8 min | 7.9 min |
-| regulation, 0.1 mA | 1.5 / 1.1 / 1.9 us | 50 ps | 20.8 min | 16.1 min | 26.2 min |
-| noload | 0.8 us | 50 ps | 10.2 min | | |
-| timing | 320 ns | 50 ps | 5.0 min | 5.2 min | 4.1 min |
-| stage, each load | 460 ns | 100 ps | 1.2 to 1.3 min | 1.4 to 1.5 min | 1.4 min |
-| comparator | | 50 ps | 0.8 min | 0.7 min | 0.7 min |
-| divider | DC | | 0.4 min | 0.5 min | 0.3 min |
-| model (three block runs and the model) | 180 / 280 ns | 200 / 100 ps | 1.4 min | 1.5 min | 1.5 min |
-| trim, 20 samples | 180 ns each | 200 ps | 12.4 min in all | | |
-| logic | | | 0.8 min | | |
-| flow (two threads) | | | 2.6 min | | |
+| startup | 1.8 / 1.8 / 2.0 us | 100 ps | 11.6 min | 12.9 min | 12.2 min |
+| regulation, 1 mA | 0.5 us | 50 ps | 4.8 min | 5.0 min | 4.5 min |
+| regulation, 0.1 mA | 1.5 / 1.1 / 1.9 us | 100 / 100 / 50 ps | 6.1 min | 5.3 min | 17.0 min |
+| noload | 0.6 us | 100 ps | 2.5 min | | |
+| timing | 320 ns | 50 ps | 4.1 min | 4.3 min | 3.8 min |
+| stage, 1 mA | 460 ns | 100 ps | 1.4 min | 2.4 min | 1.9 min |
+| stage, 0.1 mA | 1.96 us | 100 ps | 2.8 min | 3.4 min | 4.2 min |
+| comparator | | 50 ps | 0.5 min | 0.6 min | 0.5 min |
+| model (three block runs and the model) | 180 / 280 ns | 200 / 100 ps | 1.2 min | 1.1 min | 1.0 min |
+| trim, 20 samples | 180 ns each | 200 ps | 7.9 min in all | | |
 
-The whole CI run took 40 minutes of wall time and 233.2 CPU minutes,
-against the 200 that a 2-core machine allows within CI's 120 minutes, and
-two runs took longer than 25 minutes (start-up at slow, 25.7 minutes, and
-light-load regulation at fast, 26.2 minutes). The CI run before it, on
-commit 5f484db with the same decks, took 248.8 CPU minutes. Both limits are missed and stand in
-`signoff/pending` (`ci-time`). The cuts of the decks saved about 50 CPU
-minutes against the earlier run, but the model, trim, logic and flow
-benches added about 25, and the controller grew from 398 to 500 MOS, which
-slowed every top-level run by about a quarter. signoff's time-outs are
-doubled (`patience = 2`) so that the longest runs finish.
+The whole CI run took 52 minutes of wall time on the machine's 8 cores
+and 151.1 CPU minutes, against the 200 that a 2-core machine allows within
+CI's 120 minutes. The spec runs took 33 minutes, and the three planted
+faults 19 minutes at the end, because signoff reruns a fault's row one
+run at a time. The aim of 30 minutes is missed. The longest run took 17.0
+minutes with four runs at once. No run of this design was timed with
+eight at once; in the CI run of commit bb67958, which started eight, the
+light-load regulation deck at fast took 26.2 minutes against 25
+(`signoff/pending`, `ci-time`). signoff's time-outs are doubled
+(`patience = 2`).
 
-The step of the decks was checked outside CI on 2026-12-21, with the
+The step of the decks was checked outside CI on 2026-12-21 with the
 first-cut clocking and the extracted stage. The regulation deck at fast
 and 1 mA gave -0.756 and -0.759 % of error, 197.1 and 197.2 mV of ripple
 and 35.67 and 35.60 % of efficiency at 25 and 50 ps. The start-up deck at
@@ -500,7 +497,9 @@ means that everything that failed is listed in `signoff/pending`.
 
 CI runs `bash .ci/run`, which installs its Debian packages, prints
 `signoff/pending`, calls `make test`, and then prints the CPU time of all
-its runs and repeats signoff's verdict as its last line.
+its runs and repeats signoff's verdict as its last line. `signoff run`
+starts at most four runs at once, or as many as the machine has cores if
+fewer (`SIGNOFF_JOBS` in the Makefile, section 4).
 
 ## 6. Measurements
 

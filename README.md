@@ -273,25 +273,29 @@ crossings of `benches/crossings.toml`, outside CI: slow and cold at VDDH
 3.6 V (slow_hv), fast and hot at VDDH 3.0 V (fast_lv), slow transistors
 with the MIM and poly high (slow_mim_high) and fast transistors with them
 low (fast_mim_low). The kit ties the MIM and poly corners together. The
-run of 2026-12-21 on the landed design (extracted stage, the rest
-schematic) gave the figures below, the stage bench's as the worst of 1 mA
-and 0.1 mA.
+stage and timing benches were run on 2026-12-21 with the edge ordering in
+the design (commit 8462390, extracted stage, the rest schematic). The
+table gives the stage bench's figures as the worst of 1 mA and 0.1 mA.
+The trim span comes from the divider bench's run on the first-cut
+clocking, whose regulator is the same.
 
-| Crossing | gate_lead | boost_margin | stress_stage | Node above VIN | Junction | DEC margin | Trim span |
+| Crossing | gate_lead | boost_margin | stress_stage | Node above VIN | Node below VOUT | DEC margin | Trim span |
 |---|---|---|---|---|---|---|---|
-| slow_hv | 0.60 V | 0.95 V | 4.33 V | 2.01 V | 0.85 V | 3.46 ns | |
-| fast_lv | 0.54 V | 0.57 V | 3.67 V | 1.26 V | 0.70 V | 5.34 ns | |
-| slow_mim_high | 0.52 V | 0.59 V | 3.64 V | 1.29 V | 0.81 V | 2.76 ns | -9.43 / +10.26 % |
-| fast_mim_low | 0.63 V | 0.93 V | 4.34 V | 1.99 V | 0.76 V | 6.15 ns | -9.45 / +10.25 % |
+| slow_hv | 0.24 V | +0.544 V | 3.96 V | 1.08 V | 0.85 V | 2.91 ns | |
+| fast_lv | 0.24 V | +0.032 V | 3.30 V | 0.56 V | 0.46 V | 3.76 ns | |
+| slow_mim_high | 0.23 V | +0.093 V | 3.35 V | 0.67 V | 0.56 V | 1.47 ns | -9.43 / +10.26 % |
+| fast_mim_low | 0.26 V | +0.505 V | 3.90 V | 1.00 V | 0.73 V | 5.21 ns | -9.45 / +10.25 % |
 
-No block stopped working at a crossing. The rows that are met at the
-corners (gate_lead, boost_margin, dec_setup_margin, the trim span) are met
-at every crossing; stress_stage misses at slow_hv and fast_mim_low, as it
-does at fast, and the excursion and junction rows miss everywhere, all of
-them open. The trim codes 0 and 31 at slow and fast are the divider
-bench's static trips in CI (section 3.1). The comparator's decision at codes 0 and 31
-is run by the model bench at tt, slow and fast (section 3.4), not at the
-crossings.
+No block stopped working at a crossing, and every row that is met at the
+corners (gate_lead, boost_margin, stress_stage, dec_setup_margin, the
+trim span) is met at every crossing. Two margins are small: the boost
+margin at fast_lv (+0.032 V, because the aux trip is a fixed fraction of
+VDDH; design review E6) and the stress at slow_hv (3.96 V, the inner node
+NS of a plate driver; design review E5). The excursion rows miss at every
+crossing, as at the corners. The trim codes 0 and 31 at slow and fast are
+the divider bench's static trips in CI (section 3.1). The comparator's
+decision at codes 0 and 31 is run by the model bench at tt, slow and fast
+(section 3.4), not at the crossings.
 
 ### 3.7 Model, trim and load sweeps
 

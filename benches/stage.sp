@@ -83,6 +83,7 @@ end
 let window_runs = 0
 let window_skips = 0
 let window_first = 0
+let running = 0 * vector(window_stop_period)
 let period = 3
 while period < window_stop_period
   let sample_time = 5e-9 + 25e-9 * period + 6.25e-9
@@ -94,15 +95,9 @@ while period < window_stop_period
     if abs($gate - gate_level) > 0.8 * gate_level
       let found = found + 1
     end
-  end
-  let period = period + 1
-end
-let running = 0 * vector(window_stop_period)
-let period = 3
-while period < window_stop_period
-  set gate = gate_p$&period
-  if $gate > gate_level
-    let running[$&period] = 1
+    if $gate > gate_level
+      let running[$&period] = 1
+    end
   end
   let period = period + 1
 end
